@@ -1,0 +1,54 @@
+zandla bias bench: follower loop gain, cell currents against 35 IREF
+.include spice/lines.spice
+.include spice/da_core.spice
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+
+* loop broken between VGB and the reference's gate, where VGB's source
+* impedance (200 pF) is far below the gate's load
+Vinj vgr vgb dc 0 ac 1
+Xbias iref vgb vgr vdd 0 bias
+Xdec vgb vdd 0 decap
+
+* the load on VGB: gate line, cells, TERM_G and the input port's DC block
+Xgl rfin g1 g2 g3 gend gate_line
+Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd 0 da_core
+Cb1 rfin p1 1n
+Rs1 p1 0 50
+Vcas vcas_s 0 {vdd}
+Rcas vcas_s vcas 1k
+Vd1 d1 0 {vdd}
+Vd2 d2 0 {vdd}
+Vd3 d3 0 {vdd}
+Rdend dend vdd 50
+Vctlg ctlg 0 {0.8*vdd}
+Vctld ctld 0 {0.6*vdd}
+Rrg rg vgb 200
+Rrr rr vgb 200
+Rrt rt vdd 200
+Rrd rd vdd 200
+
+.control
+set num_threads=1
+tran 1n 1u
+meas tran i1 find i(Vd1) at=1u
+meas tran i2 find i(Vd2) at=1u
+meas tran i3 find i(Vd3) at=1u
+let e1 = abs(-i1/3.5m-1)
+let e2 = abs(-i2/3.5m-1)
+let e3 = abs(-i3/3.5m-1)
+let mirror_err_pct = 100*max(e1,max(e2,e3))
+let cell_ma = -1e3*(i1+i2+i3)/3
+print mirror_err_pct cell_ma
+ac dec 40 1k 10g
+let t = -v(vgb)/v(vgr)
+let tm = db(t)
+let tp = 180*cph(t)/pi
+meas ac f_cross when tm=0 cross=last
+meas ac phase find tp at=$&f_cross
+let phase_margin_deg = 180+phase
+print phase_margin_deg
+.endc
+.end

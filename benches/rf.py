@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""rf bench: trim from reset with TERM_CAL co-simulated, then .ac and .noise at the final codes."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from zandla_rf import (
+    PASSBAND,
+    STABILITY_BAND,
+    bandwidth_3db,
+    largest,
+    least_k,
+    noise_figure_db,
+    noise_shares,
+    read_noise_raw,
+    read_raw_table,
+    read_s_network,
+    ripple,
+    value_at,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = [f"code_g{bit}" for bit in range(6)] + [f"code_d{bit}" for bit in range(6)]
+DIGITAL_PORTS = ["clk", "rst_n", "cmp", *CODES, "sel", "swap", "cmp_en", "done", "vdd", "vss"]
+HELD_LOW = ["sel", "swap", "cmp_en"]
+
+# Trim runs 128 wait cycles and four 12-cycle searches at 50 MHz after reset at 100 ns
+TRIM_STOP = 3.9e-6
+NOISE_GROUPS = {
+    "term_g": ["*.xcore.xg.*"],
+    "term_d": ["*.xcore.xd.*"],
+    "cells": ["*.xcore.x1.*", "*.xcore.x2.*", "*.xcore.x3.*"],
+    "lines": ["*.xgl.*", "*.xdl.*", "*.xch.*"],
+    "source": ["rs1"],
+    "other": ["*"],
+}
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"rf: not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+        env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=1800,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    # ngspice exits 0 after errors in a control block, and d_cosim carries on without its library
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|failed|timestep too small", line, re.I)]
+    if result.returncode != 0 or bad:
+        sys.exit(f"rf: {name} run failed:\n" + "\n".join(bad[:20]))
+    return log
+
+
+def values(log, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if match is None:
+            sys.exit(f"rf: {name} missing from the run's output")
+        found[name] = float(match.group(1))
+    return found
+
+
+def header(env):
+    return (f".include {env['SIGNOFF_HEADER']}\n"
+            f".include {env['SIGNOFF_NETLIST']}\n"
+            f".include {ROOT}/spice/zandla.spice\n"
+            f".include {ROOT}/benches/bench_common.spice\n"
+            ".option method=gear reltol=1e-4\n")
+
+
+def trim_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    measures = "\n".join(
+        f"meas tran {code} find v(xdut.{code}) at={TRIM_STOP - 50e-9}" for code in CODES)
+    return f"""* zandla rf bench: trim from reset
+{header(env)}
+.include {ROOT}/spice/term_cal_digital.spice
+.model term_cal_cosim d_cosim simulation="{ROOT}/build/verilator/term_cal_cosim.so"
+
+Vdd vdd_s 0 {{vdd}}
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vclk clk_s 0 pulse(0 {{vdd}} 5n 100p 100p 9.9n 20n)
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 100n 0 100.1n {{vdd}})
+Rrst rst_s rst_n 1k
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+
+.control
+set num_threads=1
+save v(done) v(vgb) {' '.join(f'v(xdut.{code})' for code in CODES)}
+tran 0.2n {TRIM_STOP} 0 1n
+meas tran t_done when v(done)={vdd / 2:.4f} rise=1
+meas tran vgb_end find v(vgb) at={TRIM_STOP - 50e-9}
+{measures}
+.endc
+.end
+"""
+
+
+def held_digital(levels, vdd):
+    lines = [".subckt term_cal_digital " + " ".join(DIGITAL_PORTS),
+             "* outputs held at the levels the trim transient ended with"]
+    for name in CODES + HELD_LOW:
+        level = vdd if levels.get(name, 0) else 0.0
+        lines.append(f"V{name} {name}_s vss {level}")
+        lines.append(f"R{name} {name}_s {name} 100")
+    lines.append("Vdone_h done_s vss {:.4f}".format(vdd))
+    lines.append("Rdone_h done_s done 100")
+    lines.append(".ends term_cal_digital")
+    return "\n".join(lines)
+
+
+def ac_deck(env, levels):
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    return f"""* zandla rf bench: S-parameters and noise at the trimmed codes
+{header(env)}
+{held_digital(levels, vdd)}
+
+Vdd vdd_s 0 {{vdd}}
+Vs1 s1 0 dc 0 ac 1
+Vs2 s2 0 dc 0 ac 0
+Vclk clk 0 0
+Vrst rst_n 0 {{vdd}}
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+* the source resistor sits at the circuit's temperature, which the noise figure takes in
+.options sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(vgb)
+ac dec 40 1meg 20g
+wrdata port1.txt v(p1) v(p2)
+
+* terminations: line current into each end over the voltage across it, at 100 MHz
+let yg = i(l.xdut.xan.xgl.x4.l1)/(v(xdut.xan.gend)-v(vgb))
+let id = i(l.xdut.xan.xch.l1)+(v(vdd)-v(xdut.xan.dend))/{10 * 2 * np.pi * 5e9 * 1e-6:.6g}-i(l.xdut.xan.xdl.x1.l1)
+let yd = id/(v(xdut.xan.dend)-v(vdd))
+let rterm_g = 1/real(yg)
+let rterm_d = 1/real(yd)
+meas ac rterm_g_100m find rterm_g at=100meg
+meas ac rterm_d_100m find rterm_d at=100meg
+
+alter Vs1 acmag = 0
+alter Vs2 acmag = 1
+ac dec 40 1meg 20g
+wrdata port2.txt v(p1) v(p2)
+
+alter Vs2 acmag = 0
+alter Vs1 acmag = 1
+noise v(p2) Vs1 lin 5 2g 4g 1
+setplot previous
+set filetype=ascii
+write noise.raw
+.endc
+.end
+""", temp
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+                folder / ".spiceinit")
+    vdd = float(env["SIGNOFF_VDD"])
+
+    # trim from reset
+    log = ngspice(trim_deck(env), folder, "trim")
+    trim = values(log, ["t_done", "vgb_end", *CODES])
+    levels = {code: int(trim[code] > vdd / 2) for code in CODES}
+    code_g = sum(levels[f"code_g{bit}"] << bit for bit in range(6))
+    code_d = sum(levels[f"code_d{bit}"] << bit for bit in range(6))
+    for code in CODES:
+        if 0.1 * vdd < trim[code] < 0.9 * vdd:
+            sys.exit(f"rf: {code} ended at {trim[code]:.3f} V, neither 0 nor 1")
+
+    # small signal at the final codes
+    deck, temp = ac_deck(env, levels)
+    log = ngspice(deck, folder, "ac")
+    ac = values(log, [r"v\(vgb\)", "rterm_g_100m", "rterm_d_100m"])
+    vgb_ac = ac[r"v\(vgb\)"]
+
+    # The ac run rebuilds the circuit, so its mismatch draws must be the trim run's.
+    if abs(vgb_ac - trim["vgb_end"]) > 1e-3:
+        sys.exit(f"rf: VGB {vgb_ac:.4f} V at the ac run against "
+                 f"{trim['vgb_end']:.4f} V after the trim; the two runs differ")
+
+    network = read_s_network(folder / "port1.txt", folder / "port2.txt")
+    frequency = network.f
+    s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
+    s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
+    s22_db = 20 * np.log10(np.abs(network.s[:, 1, 1]))
+    k_min, delta_max = least_k(network, STABILITY_BAND)
+
+    noise_frequency, output_noise, contributions = read_noise_raw(folder / "noise.raw")
+    names, table = read_raw_table(folder / "noise.raw")
+    if names.count("inoise_spectrum") != 1:
+        sys.exit("rf: noise.raw holds no single inoise_spectrum")
+    input_noise = table[:, names.index("inoise_spectrum")]
+    nf_db = noise_figure_db(value_at(noise_frequency, input_noise, 3e9), temp + 273.15)
+    shares = noise_shares(noise_frequency, output_noise, contributions, NOISE_GROUPS, 3e9)
+
+    figures = {
+        "s21_2g_db": value_at(frequency, s21_db, 2e9),
+        "bw3db_ghz": bandwidth_3db(frequency, s21_db) / 1e9,
+        "s11_max_db": largest(frequency, s11_db, PASSBAND),
+        "s22_max_db": largest(frequency, s22_db, PASSBAND),
+        "ripple_db": ripple(frequency, s21_db, PASSBAND),
+        "nf_3g_db": float(nf_db),
+        "k_min": k_min,
+        "delta_max": delta_max,
+        "s21_0g1_db": value_at(frequency, s21_db, 1e8),
+        "code_g": code_g,
+        "code_d": code_d,
+        "term_g_err_pct": 100 * (ac["rterm_g_100m"] / 50 - 1),
+        "term_d_err_pct": 100 * (ac["rterm_d_100m"] / 50 - 1),
+        "done_us": trim["t_done"] * 1e6,
+    }
+    for group, share in shares.items():
+        figures[f"noise_{group}_pct"] = 100 * share
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

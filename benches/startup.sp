@@ -1,0 +1,47 @@
+zandla startup bench: power-up with reset released at once, trim, 2 GHz tone
+.include spice/zandla.spice
+.include spice/term_cal_digital.spice
+.include benches/bench_common.spice
+.model term_cal_cosim d_cosim simulation="$ROOT/build/verilator/term_cal_cosim.so"
+.option method=gear reltol=1e-4
+
+* supply ramps from zero; RST_N follows it, so the trim starts as soon as the logic sees it high
+Vdd vdd_s 0 pwl(0 0 200n {vdd})
+Rrst vdd rst_n 10k
+Vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rclk clk_s clk 50
+
+* -30 dBm tone from 3.8 us, after DONE
+Vs1 s1 0 sin(0 10m 2g 3.8u)
+Vs2 s2 0 0
+
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+
+* the bias block alone, for its VGB
+Vdd2 vdd2 0 pwl(0 0 200n {vdd})
+Iref2 vdd2 iref2 100u
+Xbias2 iref2 vgb2 vgb2 vdd2 0 bias
+Xdec2 vgb2 vdd2 0 decap
+
+.control
+set num_threads=1
+save v(done) v(xdut.cmp_en) v(vgb) v(vgb2) v(p2) i(Vdd) v(vdd)
+tran 0.1n 3.86u 0 200p
+let vh = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran t_done when v(done)=$&vh rise=1
+meas tran t_first when v(xdut.cmp_en)=$&vh rise=1
+let t_decide = t_first + 25n
+meas tran vgb_first find v(vgb) at=$&t_decide
+meas tran vgb_final find v(vgb) at=3.75u
+meas tran vgb_alone find v(vgb2) at=3.75u
+meas tran idd avg i(Vdd) from=3.7u to=3.8u
+meas tran vdd_avg avg v(vdd) from=3.7u to=3.8u
+meas tran vout_pp pp v(p2) from=3.82u to=3.86u
+let power_mw = -idd*vdd_avg*1e3
+let tone_gain_db = 20*log10(vout_pp/0.01)
+let vgb_vs_bias_mv = (vgb_final-vgb_alone)*1e3
+let vgb_first_err_mv = (vgb_first-vgb_final)*1e3
+let done_us = t_done*1e6
+print power_mw tone_gain_db vgb_vs_bias_mv vgb_first_err_mv done_us
+.endc
+.end

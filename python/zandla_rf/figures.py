@@ -1,0 +1,147 @@
+"""Figures of merit over a frequency band."""
+
+import numpy as np
+
+# ngspice prints nine significant digits, so a sweep edge may come back a few
+# parts in 1e9 off the value the bench asked for. We accept a band edge that
+# close to the first or last point as covered.
+EDGE_SLACK = 1e-8
+
+PASSBAND = (1e8, 6e9)
+STABILITY_BAND = (1e6, 20e9)
+
+
+def value_at(frequency, values, at):
+    """Interpolate values (dB, K, NF) linearly in frequency at one frequency."""
+    frequency, values = _checked(frequency, values)
+    at, _ = _covered(frequency, (at, at))
+    return float(np.interp(at, frequency, values))
+
+
+def largest(frequency, values, band):
+    """Largest value over a band, for the worst |S11| or |S22| in dB."""
+    _, band_values = _band_samples(frequency, values, band)
+    return float(band_values.max())
+
+
+def ripple(frequency, gain_db, band):
+    """Half the peak-to-peak of the gain in dB over a band."""
+    _, band_values = _band_samples(frequency, gain_db, band)
+    return float(band_values.max() - band_values.min()) / 2
+
+
+def bandwidth_3db(frequency, gain_db, band=PASSBAND):
+    """First frequency above the band start where the gain falls 3 dB.
+
+    The reference is the mean gain over the band, taken as the integral of
+    the dB curve over linear frequency divided by the band width, so the
+    spacing of the sweep points does not weigh it. The crossing is
+    interpolated linearly between the two points around it.
+    """
+    band_frequency, band_values = _band_samples(frequency, gain_db, band)
+    widths = np.diff(band_frequency)
+    reference = np.sum(widths * (band_values[1:] + band_values[:-1]) / 2) / (
+        band_frequency[-1] - band_frequency[0]
+    )
+    level = reference - 3
+
+    frequency, gain_db = _checked(frequency, gain_db)
+    start = band_frequency[0]
+    above = frequency > start
+    search_frequency = np.concatenate(([start], frequency[above]))
+    search_values = np.concatenate(([band_values[0]], gain_db[above]))
+    if search_values[0] <= level:
+        raise ValueError(
+            f"gain at the band start {start:g} Hz is already 3 dB below "
+            f"the reference {reference:.3f} dB"
+        )
+
+    below = np.nonzero(search_values <= level)[0]
+    if below.size == 0:
+        raise ValueError(
+            f"gain never falls 3 dB below {reference:.3f} dB up to "
+            f"{frequency[-1]:g} Hz, bandwidth undecided"
+        )
+    index = below[0]
+    f0, f1 = search_frequency[index - 1], search_frequency[index]
+    v0, v1 = search_values[index - 1], search_values[index]
+    return float(f0 + (level - v0) * (f1 - f0) / (v1 - v0))
+
+
+def stability(network):
+    """Rollett factor K and |Delta| at each frequency of a two-port."""
+    if network.nports != 2:
+        raise ValueError(f"K needs a two-port, got {network.nports} ports")
+    s11 = network.s[:, 0, 0]
+    s12 = network.s[:, 0, 1]
+    s21 = network.s[:, 1, 0]
+    s22 = network.s[:, 1, 1]
+
+    delta = np.abs(s11 * s22 - s12 * s21)
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise ValueError("S12 S21 is zero at some frequency, K undefined")
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * loop)
+    return k, delta
+
+
+def least_k(network, band):
+    """Least K and largest |Delta| over a band.
+
+    Unconditional stability needs K > 1 together with |Delta| < 1, so both
+    come back.
+    """
+    frequency = network.f
+    k, delta = stability(network)
+    _, band_k = _band_samples(frequency, k, band)
+    _, band_delta = _band_samples(frequency, delta, band)
+    return float(band_k.min()), float(band_delta.max())
+
+
+def _band_samples(frequency, values, band):
+    """Points inside a band, with values interpolated at both band edges."""
+    frequency, values = _checked(frequency, values)
+    low, high = _covered(frequency, band)
+    if not low < high:
+        raise ValueError(f"band {band} is empty")
+
+    inside = (frequency > low) & (frequency < high)
+    band_frequency = np.concatenate(([low], frequency[inside], [high]))
+    band_values = np.concatenate((
+        [np.interp(low, frequency, values)],
+        values[inside],
+        [np.interp(high, frequency, values)],
+    ))
+    return band_frequency, band_values
+
+
+def _checked(frequency, values):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        raise ValueError("values are complex, pass dB or another real figure")
+    values = values.astype(float)
+    if frequency.ndim != 1 or frequency.shape != values.shape:
+        raise ValueError(
+            f"frequency {frequency.shape} and values {values.shape} do not match"
+        )
+    if frequency.size < 2:
+        raise ValueError("need at least two frequency points")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be finite and strictly increasing")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or inf")
+    return frequency, values
+
+
+def _covered(frequency, band):
+    low, high = (float(edge) for edge in band)
+    first, last = frequency[0], frequency[-1]
+    if low < first * (1 - EDGE_SLACK) or high > last * (1 + EDGE_SLACK):
+        raise ValueError(
+            f"band {low:g} to {high:g} Hz is not covered by the data "
+            f"({first:g} to {last:g} Hz)"
+        )
+    if low > high:
+        raise ValueError(f"band start {low:g} Hz lies above its end {high:g} Hz")
+    return max(low, first), min(high, last)

@@ -1,0 +1,45 @@
+* zandla: three-stage distributed LNA with self-trimmed line terminations
+
+.include lines.spice
+.include da_core.spice
+
+
+* Analog part, with the trim codes as pins
+.subckt zandla_analog rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd
++ clk cmp_en sel swap cmp
++ code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5
+
+* lines and choke
+Xgl rfin g1 g2 g3 gend gate_line
+Xdl dend d1 d2 d3 rfout vss drain_line
+Xch vdd dend choke
+
+Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd vss da_core
+
+* bias and decoupling
+Xbias iref vgb vgb vdd vss bias
+Xdec vgb vdd vss decap
+
+* gate DAC: string from VGB + 0.15 (VDD - VGB) up to VDD
+Xdacg code_g0 code_g1 code_g2 code_g3 code_g4 code_g5 ctlg vdd dacg_lo vdd vss dac6
+XRg dacg_lo vgb vss rppd w=1e-6 l=11.3e-6
+
+* drain DAC: string from 0.35 VDD up to VDD
+Xdacd code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctld vdd dacd_lo vdd vss dac6
+XRd dacd_lo vss vss rppd w=1e-6 l=34.5e-6
+
+* comparator path
+Xmux rg refg rd refd sel swap cmp_p cmp_n vdd vss cal_mux
+Xcmp cmp_p cmp_n clk cmp_en cmp cmp_b vdd vss cmp_sa
+.ends zandla_analog
+
+* The whole IP
+.subckt zandla rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd clk rst_n done
+Xan rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd
++ clk cmp_en sel swap cmp
++ code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 zandla_analog
+Xcal clk rst_n cmp code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done vdd vss term_cal_digital
+.ends zandla

@@ -1,0 +1,44 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Gate capacitance at gm/ID 15
+At 3.5 mA, an sg13_lv input device reaches gm/ID 15 only at about 5 uA/um, which needs 700 um of width and puts 1.3 pF on the gate line. The line would cut off near 5 GHz.
+Fix: the input device is 140 fingers of 2.5 um (350 um) at gm/ID near 12. Its gate, with the cascode's Miller share and the wire estimate, is 550 fF, and S21 is still 9 to 11 dB over the corners.
+
+## Mirror ratio against the reference current
+With the 100 uA reference, a 1:30 mirror gives 3.0 mA, not the 3.5 mA that the noise figure at ss_hot needs.
+Fix: the bias reference is 4 of the cell's 140 fingers, a 1:35 ratio, so the cells run at 3.5 mA from 100 uA.
+
+## Low-band droop from line loss
+With both lines at 50 ohm (L = Z0^2 C) and Q = 10 inductors, S21 fell by 1.2 dB from 0.1 to 6 GHz, which is most of the ripple budget before any termination error.
+Cause: at low frequency the series loss of the sections is lumped with the terminations, while above a few GHz each wave loses it on the way.
+Fix: both lines run at about 59 ohm (L = 1.4 Z0^2 C). The step up against the ports lifts the upper band by about the line loss.
+
+## Termination capacitance at the line ends
+The real terminations hold 335 fF (TERM_G) and 209 fF (TERM_D) besides their 50 ohm. With half sections at the ends, S21 fell 1 dB from 0.1 to 2 GHz.
+Fix: the end section at each termination is 0.85 of a full section, so the termination's capacitance completes it.
+
+## Cascode gate decoupling
+2.1 pF of VCAS decoupling per cell behind the 1 kohm gain-control resistor cost 0.3 dB at 2 GHz, since the cascode gate was no longer an AC ground.
+Fix: 3.8 pF per cell.
+
+## Bias follower headroom
+A follower with its body at ground needed 0.38 V of Vgs at ss_cold, which put IREF's node at 1.02 V and left no room for a reference current source under a 1.08 V supply.
+Fix: the follower sits in its own p-well with the body at its source, and is 80/2 um. IREF's node is 0.97 V at ss_cold.
+
+## Bias loop with two integrating poles
+The reference's drain is a high-impedance node and VGB carries 200 pF, so the loop had two poles near the origin.
+Fix: 16 kohm in series with 3.8 pF from IREF's node to ground puts a zero below the crossover. A first loop-gain bench broke the loop at the follower's gate, where the follower's 1 pF of gate capacitance is a far lower impedance than the node that drives it, and read a loop gain of 33 dB at 1 GHz. The bench now breaks the loop between VGB (200 pF) and the reference's gate.
+
+## Gate DAC range
+The gate termination's NMOS has no more than 0.44 V of gate drive at ss_cold and must be off at ff_cold. A string from VSS to VDD cannot do both: the ss_cold target sat at code 62 and one code moved the termination by 4%.
+Fix: the gate DAC string returns into VGB through an offset of 11.3 string units, so its range is VGB + 0.15 (VDD - VGB) to VDD at every corner. The NMOS is 16 x 16 um at L = 0.5 um, which reaches 50 ohm at code 50 at ss_cold.
+
+## Noise contributions from OSDI resistors
+The kit's rppd names its noise sources with spaces ("end 1 parasitic resistance noise"), which a wrdata header cannot carry, so the noise table could not be read.
+Fix: the rf bench writes the noise plot as an ASCII raw file, read by read_noise_raw.
+
+## Noise figure with a noisy load
+inoise_spectrum includes the output termination's noise. With a noisy 50 ohm load, a 6 dB pad read 9.03 dB.
+Fix: the benches make the output load noiseless, which the noise figure assumes.
