@@ -11,13 +11,18 @@ LEAVES := da_cell term_gate term_drain bias dac6 cmp_sa cal_mux decap
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists venv test signoff clean
+.PHONY: all netlists schematics venv test signoff clean
 
 all: venv netlists cosim-lib
 
 include mk/logic.mk
 
 netlists: $(NETLISTS)
+
+# The regular leaves are written by scripts; their schematics are committed
+GENERATED := dac6 cmp_sa cal_mux
+schematics:
+	for cell in $(GENERATED); do python3 tools/xschem/$$cell.py cells/$$cell.sch || exit 1; done
 
 # xschem runs started together can exit with no netlist unless undo is kept in memory
 $(BUILD)/xschem/%.spice: cells/%.sch

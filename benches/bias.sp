@@ -9,7 +9,7 @@ Iref vdd iref 100u
 * loop broken between VGB and the reference's gate, where VGB's source
 * impedance (200 pF) is far below the gate's load
 Vinj vgr vgb dc 0 ac 1
-Xbias iref vgb vgr vdd 0 bias
+Xbias iref vgb vgr vgbs vdd 0 bias
 Xdec vgb vdd 0 decap
 
 * the load on VGB: gate line, cells, TERM_G and the input port's DC block
@@ -30,6 +30,10 @@ Rrr rr vgb 200
 Rrt rt vdd 200
 Rrd rd vdd 200
 
+* the gate DAC's string into the VGB copy, at code 0
+Xdacg 0 0 0 0 0 0 ctlg_dac vdd dacg_lo vdd 0 dac6
+XRg dacg_lo vgbs 0 rppd w=9e-6 l=8.4e-6
+
 .control
 set num_threads=1
 tran 1n 1u
@@ -41,7 +45,12 @@ let e2 = abs(-i2/3.5m-1)
 let e3 = abs(-i3/3.5m-1)
 let mirror_err_pct = 100*max(e1,max(e2,e3))
 let cell_ma = -1e3*(i1+i2+i3)/3
-print mirror_err_pct cell_ma
+meas tran vgb find v(vgb) at=1u
+meas tran vgbs find v(vgbs) at=1u
+meas tran vx find v(iref) at=1u
+let vgbs_mv = 1e3*(vgbs-vgb)
+let iref_room_mv = 1e3*(v(vdd)[0]-vx)
+print mirror_err_pct cell_ma vgbs_mv iref_room_mv
 ac dec 40 1k 10g
 let t = -v(vgb)/v(vgr)
 let tm = db(t)
@@ -50,5 +59,6 @@ meas ac f_cross when tm=0 cross=last
 meas ac phase find tp at=$&f_cross
 let phase_margin_deg = 180+phase
 print phase_margin_deg
+rusage totalcputime
 .endc
 .end

@@ -20,7 +20,7 @@ Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
 * the bias block alone, for its VGB
 Vdd2 vdd2 0 pwl(0 0 200n {vdd})
 Iref2 vdd2 iref2 100u
-Xbias2 iref2 vgb2 vgb2 vdd2 0 bias
+Xbias2 iref2 vgb2 vgb2 vgbs2 vdd2 0 bias
 Xdec2 vgb2 vdd2 0 decap
 
 .control
@@ -43,5 +43,6 @@ let vgb_vs_bias_mv = (vgb_final-vgb_alone)*1e3
 let vgb_first_err_mv = (vgb_first-vgb_final)*1e3
 let done_us = t_done*1e6
 print power_mw tone_gain_db vgb_vs_bias_mv vgb_first_err_mv done_us
+rusage totalcputime
 .endc
 .end

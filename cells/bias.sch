@@ -7,16 +7,19 @@ E {}
 T {reference copy of a cell: 4 of its 140 fingers, 1:35} -80 -40 0 0 0.2 0.2 {}
 T {cascode gate at VDD, node A as in the cells} -80 -200 0 0 0.2 0.2 {}
 T {follower: long channel, own p-well,
-keeps IREF's node below VDD - 0.15 V at ss_cold} 260 -280 0 0 0.2 0.2 {}
-T {sink: 3 cell fingers, 75 uA,
-more than the gate DAC string returns into VGB} 260 -40 0 0 0.2 0.2 {}
+keeps IREF's node 0.13 V below VDD at ss_cold} 260 -280 0 0 0.2 0.2 {}
+T {follower sink: one cell finger, 25 uA} 260 -40 0 0 0.2 0.2 {}
+T {VGB copy for the gate DAC's string return:
+10 cell fingers, near the cells' current density\nat the ss_cold string current,
+so no DAC current enters VGB} 620 -40 0 0 0.2 0.2 {}
 T {lead zero: 16 k + 3.8 pF keeps the loop above 80 deg} -420 -280 0 0 0.2 0.2 {}
 T {wire estimates} -420 60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -480 -420 0 1 {name=p1 lab=iref}
 C {devices/iopin.sym} -480 -390 0 1 {name=p2 lab=vgb}
 C {devices/iopin.sym} -480 -360 0 1 {name=p3 lab=vgr}
-C {devices/iopin.sym} -480 -330 0 1 {name=p4 lab=vdd}
-C {devices/iopin.sym} -480 -300 0 1 {name=p5 lab=vss}
+C {devices/iopin.sym} -480 -330 0 1 {name=p6 lab=vgbs}
+C {devices/iopin.sym} -480 -300 0 1 {name=p4 lab=vdd}
+C {devices/iopin.sym} -480 -270 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M1
 l=0.13u
 w=10u
@@ -64,8 +67,8 @@ C {devices/lab_pin.sym} 560 -220 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 560 -160 0 1 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -60 0 0 {name=M4
 l=0.13u
-w=7.5u
-ng=3
+w=2.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -102,3 +105,15 @@ C {devices/lab_pin.sym} -280 150 0 0 {name=l27 lab=vss}
 C {devices/capa.sym} -180 120 0 0 {name=CW3 value=5f m=1}
 C {devices/lab_pin.sym} -180 90 0 0 {name=l28 lab=ar}
 C {devices/lab_pin.sym} -180 150 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -60 0 0 {name=M5
+l=0.13u
+w=25u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -90 0 1 {name=l30 lab=vgbs}
+C {devices/lab_pin.sym} 700 -60 0 0 {name=l31 lab=vgbs}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 740 -60 0 1 {name=l33 lab=vss}

@@ -42,3 +42,23 @@ Fix: the rf bench writes the noise plot as an ASCII raw file, read by read_noise
 ## Noise figure with a noisy load
 inoise_spectrum includes the output termination's noise. With a noisy 50 ohm load, a 6 dB pad read 9.03 dB.
 Fix: the benches make the output load noiseless, which the noise figure assumes.
+
+## DAC switch tree at mid-rail
+A six-level binary tree of transmission gates could not settle: at ss_cold a transmission gate between 0.6 and 0.75 V has 35 to 55 kohm per square, and six in series left 6.8 LSB of error 25 ns after a half-scale step.
+Fix: dac6 selects one of 16 taps in each of four groups, then one group, through NAND decoders, so every path has two switches. NMOS switches are used only below tap 32, in an isolated p-well. The string unit is 22 ohm, since the drain DAC's tap sees up to 28 units through 2 pF.
+
+## Gate DAC current into VGB
+With 22 ohm string units the gate DAC string carries 270 to 490 uA, far more than the bias follower's sink. Returned into VGB, it would have turned the follower off.
+Fix: the string's offset resistor returns into a second diode-connected copy of the cell in the bias block (10 fingers), which sits within about 20 mV of VGB and keeps every DAC current out of VGB.
+
+## Comparator memory
+With the NAND set-reset latch fed straight from the StrongARM's outputs, each decision depended on the one before.
+Fix: two inverters on each side between the StrongARM and the NAND latch.
+
+## Comparator offset near VDD
+At the drain replica's common mode (VDD - 25 mV) the input pair enters triode before the latch fires, so the latch's NMOS mismatch sets the offset: 2.1 to 2.6 mV sigma against 1.25 mV at the gate's common mode (20-seed mismatch runs). Larger latch devices did not decide within 10 ns.
+No fix: the swapped search cancels the offset as long as neither search reaches a rail, and a 3-sigma offset is about 6 codes of the drain DAC.
+
+## Replica return held through the bench's source resistance
+A first rf bench held RR and RT through 10 ohm. The 250 uA replica current dropped 2.5 mV there, 5% of the replica's 50 mV, and both terminations trimmed 4 to 5% low.
+Fix: RR and RT are held through 0.1 ohm, and the datasheet states that each 1 mV of error there moves a termination by about 2%.
