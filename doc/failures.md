@@ -62,3 +62,7 @@ No fix: the swapped search cancels the offset as long as neither search reaches 
 ## Replica return held through the bench's source resistance
 A first rf bench held RR and RT through 10 ohm. The 250 uA replica current dropped 2.5 mV there, 5% of the replica's 50 mV, and both terminations trimmed 4 to 5% low.
 Fix: RR and RT are held through 0.1 ohm, and the datasheet states that each 1 mV of error there moves a termination by about 2%.
+
+## Replica read in subthreshold at ss_cold
+At ss_cold the gate termination's NMOS conducts in subthreshold. Its replica carries 50 mV, and a subthreshold channel passes sinh(x)/x times its small-signal conductance at that drop (x = 25 mV / kT/q, about 1.28 at -40 C). The replica therefore reads its MOS share high, the search stops early, and TERM_G trims 3.5% high at ss_cold (rf, ss_cold, schematic).
+Not fixed yet: halving the replica drop would take most of it away, but would double the comparator offset in codes, and the drain search at ss_cold would then reach its rail. The row term_gate_error still holds at ss_cold.
