@@ -15,11 +15,13 @@ Irg 0 rg 250u
 Brefg refg_s 0 V=v(vgb)+0.025
 Rrefg refg_s refg 10
 
-* drain replica: RT at VDD + 25 mV, 250 uA out of RD, REFD at VDD - 25 mV
-Brt rt_s 0 V=v(vdd)+0.025
+* drain replica: RT at VDD + 20 mV, 250 uA out of RD, REFD at VDD - 30 mV.
+* The cells' 10.5 mA drops 10.5 mV in the choke's 1 ohm, so TERM_D spans VDD to
+* VDD - 10.5 mV, and its replica is centred 5 mV below VDD to match.
+Brt rt_s 0 V=v(vdd)+0.020
 Rrt rt_s rt 0.1
 Ird rd 0 250u
-Brefd refd_s 0 V=v(vdd)-0.025
+Brefd refd_s 0 V=v(vdd)-0.030
 Rrefd refd_s refd 10
 
 * ports: 50 ohm sources behind 1 nF, as a network analyser's bias tee

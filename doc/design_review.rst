@@ -17,7 +17,7 @@ The plan was reviewed before design work began, and reviewed again later by read
      - Icarus test of term_cal with both senses and reversed-polarity runs; rf prints code_g and code_d at every corner.
    * - One-sided replica drop. A triode replica read at 50 mV while its termination sits at 0 V reads its MOS low, so the trim overshoots by 3.5 to 11%.
      - blocks ripple at ss_cold
-     - Each replica is centred on its termination's DC point (RR at VGB - 25 mV, RT at VDD + 25 mV).
+     - Each replica is centred on its termination's DC point: RR at VGB - 25 mV, and RT at VDD + 20 mV, since TERM_D itself spans VDD to VDD - 10.5 mV (the choke's drop).
      - rf prints each termination's error from its conductance at 100 MHz after the trim.
    * - Comparator offset and kickback. A comparator small enough for the replica node still has an offset of several codes.
      - blocks ripple with mismatch

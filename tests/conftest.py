@@ -7,7 +7,7 @@ import pytest
 DECK = Path(__file__).parent / "cases" / "rf" / "attenuator.sp"
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="package")
 def runs(tmp_path_factory):
     ngspice = shutil.which("ngspice")
     if ngspice is None:

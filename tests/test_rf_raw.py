@@ -9,7 +9,7 @@ CASES = Path(__file__).parent / "cases" / "rf"
 
 
 def test_names_with_spaces():
-    vectors = read_raw(CASES / "spaced_names.raw")
+    vectors = read_raw(CASES / "spaced_names_raw.txt")
     assert list(vectors) == [
         "frequency", "onoise_n.xr1.nr1", "onoise_n.xr1.nr1_body thermal noise",
         "onoise_r2", "onoise_spectrum",
@@ -19,7 +19,7 @@ def test_names_with_spaces():
 
 
 def test_device_totals_leave_sources_out():
-    frequency, total, contributions = read_noise_raw(CASES / "spaced_names.raw")
+    frequency, total, contributions = read_noise_raw(CASES / "spaced_names_raw.txt")
     assert sorted(contributions) == ["n.xr1.nr1", "r2"]
     shares = noise_shares(frequency, total, contributions,
                           {"rppd": "n.xr1.*", "plain": "r2"}, 1e9)
@@ -28,8 +28,8 @@ def test_device_totals_leave_sources_out():
 
 
 @pytest.mark.parametrize("case", [
-    "raw_short.raw", "raw_complex.raw", "raw_nan.raw", "raw_text.raw",
-    "raw_no_values.raw", "raw_index.raw", "missing.raw",
+    "raw_short.txt", "raw_complex.txt", "raw_nan.txt", "raw_text.txt",
+    "raw_no_values.txt", "raw_index.txt", "missing_raw.txt",
 ])
 def test_garbled_raw_fails(case):
     with pytest.raises((ValueError, FileNotFoundError)):

@@ -40,14 +40,14 @@ The behavioural model (IIP3, model agreement), the logic bench, the flow and the
 | refg | in | gate trim reference, VGB + 25 mV (no current) |
 | rg | in | gate replica: 250 uA forced into it |
 | rr | in | gate replica return, held at VGB - 25 mV |
-| refd | in | drain trim reference, VDD - 25 mV (no current) |
+| refd | in | drain trim reference, VDD - 30 mV (no current) |
 | rd | in | drain replica: 250 uA drawn out of it |
-| rt | in | drain replica return, held at VDD + 25 mV |
+| rt | in | drain replica return, held at VDD + 20 mV |
 | clk | in | 50 MHz trim clock |
 | rst_n | in | reset, low active; the trim runs once after it rises |
 | done | out | high when both terminations are trimmed |
 
-RR and RT carry the replica current, so their sources must be stiff: every 1 mV of error there moves a trimmed termination by about 2%.
+RR and RT carry the replica current, so their sources must be stiff: every 1 mV of error there moves a trimmed termination by about 2%. The drain replica is centred 5 mV below VDD because TERM_D spans VDD to VDD - 10.5 mV, the drop of the cells' current in the choke's 1 ohm.
 
 ## Running it
 

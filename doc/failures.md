@@ -66,3 +66,7 @@ Fix: RR and RT are held through 0.1 ohm, and the datasheet states that each 1 mV
 ## Replica read in subthreshold at ss_cold
 At ss_cold the gate termination's NMOS conducts in subthreshold. Its replica carries 50 mV, and a subthreshold channel passes sinh(x)/x times its small-signal conductance at that drop (x = 25 mV / kT/q, about 1.28 at -40 C). The replica therefore reads its MOS share high, the search stops early, and TERM_G trims 3.5% high at ss_cold (rf, ss_cold, schematic).
 Not fixed yet: halving the replica drop would take most of it away, but would double the comparator offset in codes, and the drain search at ss_cold would then reach its rail. The row term_gate_error still holds at ss_cold.
+
+## Drain replica off its termination's centre
+With RT at VDD + 25 mV, the drain replica was centred on VDD, while TERM_D spans VDD to VDD - 10.5 mV because the cells' current drops 10.5 mV in the choke's 1 ohm. The PMOS in the termination then had 5 mV less average drive than its replica, and TERM_D trimmed 1% high at typical and up to 4.2% high with mismatch (rf, ten samples at tt, schematic), past the project's 4% row.
+Fix: RT is held at VDD + 20 mV and REFD at VDD - 30 mV, so the replica is centred 5 mV below VDD like the termination.
