@@ -29,7 +29,7 @@ from zandla_rf import (
 ROOT = Path(__file__).resolve().parent.parent
 CODES = [f"code_g{bit}" for bit in range(6)] + [f"code_d{bit}" for bit in range(6)]
 DIGITAL_PORTS = ["clk", "rst_n", "cmp", *CODES, "sel", "swap", "cmp_en", "done", "vdd", "vss"]
-HELD_LOW = ["sel", "swap", "cmp_en"]
+CONTROLS = ["sel", "swap", "cmp_en"]
 
 # Trim runs 128 wait cycles and four 12-cycle searches at 50 MHz after reset at 100 ns
 TRIM_STOP = 3.9e-6
@@ -90,7 +90,8 @@ def header(env):
 def trim_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     measures = "\n".join(
-        f"meas tran {code} find v(xdut.{code}) at={TRIM_STOP - 50e-9}" for code in CODES)
+        f"meas tran {code} find v(xdut.{code}) at={TRIM_STOP - 50e-9}"
+        for code in CODES + CONTROLS)
     return f"""* zandla rf bench: trim from reset
 {header(env)}
 .include {ROOT}/spice/term_cal_digital.spice
@@ -107,7 +108,7 @@ Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
 
 .control
 set num_threads=1
-save v(done) v(vgb) {' '.join(f'v(xdut.{code})' for code in CODES)}
+save v(done) v(vgb) {' '.join(f'v(xdut.{name})' for name in CODES + CONTROLS)}
 tran 0.2n {TRIM_STOP} 0 1n
 meas tran t_done when v(done)={vdd / 2:.4f} rise=1
 meas tran vgb_end find v(vgb) at={TRIM_STOP - 50e-9}
@@ -120,7 +121,7 @@ meas tran vgb_end find v(vgb) at={TRIM_STOP - 50e-9}
 def held_digital(levels, vdd):
     lines = [".subckt term_cal_digital " + " ".join(DIGITAL_PORTS),
              "* outputs held at the levels the trim transient ended with"]
-    for name in CODES + HELD_LOW:
+    for name in CODES + CONTROLS:
         level = vdd if levels.get(name, 0) else 0.0
         lines.append(f"V{name} {name}_s vss {level}")
         lines.append(f"R{name} {name}_s {name} 100")
@@ -190,13 +191,15 @@ def main():
 
     # trim from reset
     log = ngspice(trim_deck(env), folder, "trim")
-    trim = values(log, ["t_done", "vgb_end", *CODES])
-    levels = {code: int(trim[code] > vdd / 2) for code in CODES}
+    trim = values(log, ["t_done", "vgb_end", *CODES, *CONTROLS])
+    levels = {name: int(trim[name] > vdd / 2) for name in CODES + CONTROLS}
     code_g = sum(levels[f"code_g{bit}"] << bit for bit in range(6))
     code_d = sum(levels[f"code_d{bit}"] << bit for bit in range(6))
-    for code in CODES:
-        if 0.1 * vdd < trim[code] < 0.9 * vdd:
-            sys.exit(f"rf: {code} ended at {trim[code]:.3f} V, neither 0 nor 1")
+    for name in CODES + CONTROLS:
+        if 0.1 * vdd < trim[name] < 0.9 * vdd:
+            sys.exit(f"rf: {name} ended at {trim[name]:.3f} V, neither 0 nor 1")
+    if levels["cmp_en"]:
+        sys.exit("rf: cmp_en still high after DONE")
 
     # small signal at the final codes
     deck, temp = ac_deck(env, levels)

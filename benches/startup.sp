@@ -4,6 +4,8 @@ zandla startup bench: power-up with reset released at once, trim, 2 GHz tone
 .include benches/bench_common.spice
 .model term_cal_cosim d_cosim simulation="$ROOT/build/verilator/term_cal_cosim.so"
 .option method=gear reltol=1e-4
+* KLU: Sparse 1.3 refactors about 9 times slower at ss_hot
+.options klu
 
 * supply ramps from zero; RST_N follows it, so the trim starts as soon as the logic sees it high
 Vdd vdd_s 0 pwl(0 0 200n {vdd})

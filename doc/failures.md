@@ -70,3 +70,7 @@ Not fixed yet: halving the replica drop would take most of it away, but would do
 ## Drain replica off its termination's centre
 With RT at VDD + 25 mV, the drain replica was centred on VDD, while TERM_D spans VDD to VDD - 10.5 mV because the cells' current drops 10.5 mV in the choke's 1 ohm. The PMOS in the termination then had 5 mV less average drive than its replica, and TERM_D trimmed 1% high at typical and up to 4.2% high with mismatch (rf, ten samples at tt, schematic), past the project's 4% row.
 Fix: RT is held at VDD + 20 mV and REFD at VDD - 30 mV, so the replica is centred 5 mV below VDD like the termination.
+
+## Start-up bench past its time-out at ss_hot
+At ss_hot the startup deck ran past signoff's 30-minute limit in CI while the other corners took 13 to 15 minutes. The number of time points was the same as at typical (8045 against 8195 over the first microsecond); Sparse 1.3 spent 142 s factoring against 16 s at typical, after it reordered its pivots.
+Fix: the startup deck runs with KLU. The first microsecond at ss_hot then took 115 s against 255 s, with every node within 2 uV of the Sparse run except a comparator strobe node (0.4 mV), and the whole deck at ss_hot 712 s on one core (`signoff sim signoff/zandla.toml startup --corner ss_hot`). rf keeps Sparse: with KLU its operating point failed in 5 of the 10 mismatch samples at tt (gmin and source stepping), and its .noise run needs Sparse anyway. rf at ss_hot took 1096 s of CPU with Sparse in CI, inside the limit.
