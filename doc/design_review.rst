@@ -45,7 +45,7 @@ The plan was reviewed before design work began, and reviewed again later by read
      - rf prints each noise source's share at 3 GHz.
    * - CI time of a trim transient with ngspice's default time step.
      - degrades the 30-minute aim
-     - Explicit maximum time step, tone only after DONE.
+     - Explicit maximum time step, tone only after DONE, and KLU for the startup transient (Sparse refactored nine times slower at ss_hot and ran past the time-out).
      - Each bench prints or logs its CPU time.
    * - The trim starts before VGB has charged the input's DC block (1 nF through TERM_G, 0.67 nC), which a transient from an operating point cannot show.
      - blocks the trim from power-up

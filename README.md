@@ -21,11 +21,45 @@ Each termination is 16 rppd units in parallel with 16 triode units (an NMOS in i
 
 ## Results
 
-Schematic netlists with estimated wire loads, from `signoff run signoff/zandla.toml` (the run that CI makes). The corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models).
+All figures are from the leaf cells' schematic netlists with estimated wire loads; no layout is drawn yet. The corners are those of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models).
 
-RESULTS_TABLE
+<!-- results: written by tools/results_table.py -->
+From `signoff run signoff/zandla.toml` as .ci/run ran it on a clean clone of commit bbbbb1b (2026-12-23), on schematic netlists.
 
-The behavioural model (IIP3, model agreement), the logic bench, the flow and the layout are not built yet. They stand in signoff/pending, with every row that is not met.
+| row | what | limit | tt | worst | at | status |
+|---|---|---|---|---|---|---|
+| gain_2g | S21 at 2 GHz | at least 7 dB | 10.07 | 9.4418 | ss_hot | met on the schematic |
+| bandwidth | 3-dB bandwidth, from the mean S21 over 0.1 to 6 GHz | at least 7 GHz | 9.164 | 9.0058 | ss_hot | met on the schematic |
+| input_match | worst S11 from 0.1 to 6 GHz, after calibration | at most -10 dB | -14.79 | -14.463 | ss_cold | met on the schematic |
+| noise_figure | noise figure at 3 GHz, from .noise | at most 5.5 dB | 3.256 | 3.7903 | ss_hot | met on the schematic |
+| ripple | half the peak-to-peak S21 from 0.1 to 6 GHz, after calibration | at most 0.75 dB | 0.1873 | 0.31237 | ss_cold | met on the schematic |
+| ripple_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0.75 dB |  | 0.26604 | tt sample 2 | met on the schematic |
+| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm |  |  |  | not measured |
+| power | supply power after the trim has finished | at most 16 mW | 14.12 | 14.118 | tt | met on the schematic |
+| stability | least Rollett stability factor K from 1 MHz to 20 GHz | at least 1 | 4.805 | 4.5735 | ff_cold | met on the schematic |
+| bias_loop | phase margin of the bias mirror's follower loop | at least 45 deg | 85.14 | 85.142 | tt | met on the schematic |
+| function_typ | 2 GHz tone gain after the trim logic has finished, from reset | at least 7 dB | 10.08 | 10.083 | tt | met on the schematic |
+| function | the same at every corner | at least 7 dB | 10.08 | 9.4546 | ss_hot | met on the schematic |
+| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB |  |  |  | not measured |
+| logic_bench | failed checks of the self-checking bench and the reset test | at most 0 |  |  |  | not measured |
+| flow_setup | worst setup slack over the slow and fast corners | at least 0 ns |  |  |  | not measured |
+| flow_hold | worst hold slack over the slow and fast corners | at least 0 ns |  |  |  | not measured |
+| flow_violations | routing and DRC violations left by the flow | at most 0 |  |  |  | not measured |
+| output_match | worst S22 from 0.1 to 6 GHz | at most -10 dB | -16.59 | -16.111 | ss_cold | met on the schematic (stretch) |
+| bandwidth_stretch | 3-dB bandwidth | at least 10 GHz | 9.164 | 9.0058 | ss_hot | missed on the schematic (stretch) |
+| term_gate_error | TERM_G's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | 0.7094 | 3.4588 | ss_cold | met on the schematic |
+| term_drain_error | TERM_D's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | -0.5264 | 0.65846 | ss_cold | met on the schematic |
+| term_gate_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | 1.8996 | tt sample 4 | met on the schematic |
+| term_drain_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | 2.8091 | tt sample 4 | met on the schematic |
+| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | 0.1592 | 0.202 | ff_cold | met on the schematic |
+| vgb_against_bias | VGB in the whole IP against the bias block alone | at least -5, at most 5 mV | 0.0569 | 0.0679 | ss_hot | met on the schematic |
+| mirror | worst cell current against 35 IREF | at most 5 % | 2.556 | 4.2477 | ff_cold | met on the schematic |
+| trim_inputs_settled | each comparator input's distance from its settled value when the comparator fires | at most 100 uV | 24 | 45.98 | ss_cold | met on the schematic |
+| trim_dac_settled | worst DAC output error when the comparator fires, 30 ns after a code step | at most 0.25 LSB | 0.003127 | 0.034044 | ss_cold | met on the schematic |
+| trim_decisions | wrong or unheld comparator answers over the bench's sequence of 0.3 mV inputs | at most 0 | 0 | 0 | tt | met on the schematic |
+<!-- end of results -->
+
+Rows marked not measured belong to parts not built yet: the behavioural model (IIP3, model agreement), the logic bench and the flow. They stand in signoff/pending with the layout, the planted faults and the datasheet. The stretch bandwidth of 10 GHz is missed (9.0 GHz at ss_hot). The project's own rows below power follow the trim: each termination's error, VGB during start-up, the mirror, and the settling and decisions of the comparator and DACs.
 
 ## Ports
 
@@ -72,3 +106,4 @@ On a fresh machine these two commands do all set-up (a Python venv under build/,
 | tests | pytest suite; inputs written here are in tests/cases |
 | doc | design review, design failures |
 | signoff | the configuration, the locked limits and the pending list |
+| tools | generators: the xschem schematics of dac6, cmp_sa and cal_mux, and the results table above |
