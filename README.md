@@ -59,7 +59,7 @@ From `signoff run signoff/zandla.toml` as .ci/run ran it on a clean clone of com
 | trim_decisions | wrong or unheld comparator answers over the bench's sequence of 0.3 mV inputs | at most 0 | 0 | 0 | tt | met on the schematic |
 <!-- end of results -->
 
-Rows marked not measured belong to parts not built yet: the behavioural model (IIP3, model agreement), the logic bench and the flow. They stand in signoff/pending with the layout, the planted faults and the datasheet. The stretch bandwidth of 10 GHz is missed (9.0 GHz at ss_hot). The project's own rows below power follow the trim: each termination's error, VGB during start-up, the mirror, and the settling and decisions of the comparator and DACs.
+Rows marked not measured belong to parts not built yet: the behavioural model (IIP3, model agreement), the logic bench and the flow. They stand in signoff/pending with the layout, the planted faults and the datasheet. The stretch bandwidth of 10 GHz is missed (9.0 GHz at ss_hot). The rows after bandwidth_stretch are the project's own: each termination's error, VGB during start-up, the mirror, and the settling and decisions of the comparator and DACs.
 
 ## Ports
 
