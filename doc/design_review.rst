@@ -61,7 +61,7 @@ The plan was reviewed before design work began, and reviewed again later by read
      - rows term_gate_error, term_drain_error and their mismatch rows in signoff/zandla.toml.
    * - The 12-code reserve and the gate NMOS sizing contradict each other at ss_cold, and one code moves the termination by far more than the budget's 0.4%.
      - blocks ripple at ss_cold
-     - The gate DAC's string returns into VGB through an offset, so it spans VGB + 0.15 (VDD - VGB) to VDD and turns the NMOS off at ff_cold while giving 5.8 mV steps at ss_cold. The NMOS (16 x 16 um, L = 0.5 um) reaches 50 ohm at code 50 at ss_cold. A code there moves the termination by about 2.6%, so the averaged code leaves up to 1.3%, and a 3-sigma comparator offset is about 4 codes, which fits in the 13 codes above. The error budget is corrected below.
+     - The gate DAC's string returns into VGB through an offset, so it spans VGB + 0.15 (VDD - VGB) to VDD and turns the NMOS off at ff_cold while giving 5.8 mV steps at ss_cold. The NMOS (16 x 16 um, L = 0.5 um) reaches 50 ohm at code 49 at ss_cold (rf, clean-clone CI of commit bbbbb1b). A code there moves the termination by about 2.6%, so the averaged code leaves up to 1.3%, and a 3-sigma comparator offset is about 4 codes, which fits in the 14 codes above. At ff_cold the search lands on code 0, where the rppd units alone give 49.9 ohm, so that corner has no codes below its target. The error budget is corrected below.
      - rf at ss_cold: code_g and TERM_G's error.
 
 Termination error budget

@@ -33,7 +33,7 @@ Fix: 16 kohm in series with 3.8 pF from IREF's node to ground puts a zero below 
 
 ## Gate DAC range
 The gate termination's NMOS has no more than 0.44 V of gate drive at ss_cold and must be off at ff_cold. A string from VSS to VDD cannot do both: the ss_cold target sat at code 62 and one code moved the termination by 4%.
-Fix: the gate DAC string returns into VGB through an offset of 11.3 string units, so its range is VGB + 0.15 (VDD - VGB) to VDD at every corner. The NMOS is 16 x 16 um at L = 0.5 um, which reaches 50 ohm at code 50 at ss_cold.
+Fix: the gate DAC string returns into VGB through an offset of 11.3 string units, so its range is VGB + 0.15 (VDD - VGB) to VDD at every corner. The NMOS is 16 x 16 um at L = 0.5 um, which reaches 50 ohm at code 49 at ss_cold (rf, clean-clone CI of commit bbbbb1b).
 
 ## Noise contributions from OSDI resistors
 The kit's rppd names its noise sources with spaces ("end 1 parasitic resistance noise"), which a wrdata header cannot carry, so the noise table could not be read.
