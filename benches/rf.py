@@ -122,7 +122,7 @@ def held_digital(levels, vdd):
     lines = [".subckt term_cal_digital " + " ".join(DIGITAL_PORTS),
              "* outputs held at the levels the trim transient ended with"]
     for name in CODES + CONTROLS:
-        level = vdd if levels.get(name, 0) else 0.0
+        level = vdd if levels[name] else 0.0
         lines.append(f"V{name} {name}_s vss {level}")
         lines.append(f"R{name} {name}_s {name} 100")
     lines.append("Vdone_h done_s vss {:.4f}".format(vdd))

@@ -19,21 +19,21 @@ BEGIN = "<!-- results: written by tools/results_table.py -->"
 END = "<!-- end of results -->"
 
 
-def row_names():
+def specs():
     # table.md lists the rows in the configuration's order: locked file first
-    names = []
+    rows = []
     for path in ("signoff/zandla.limits.toml", "signoff/zandla.toml"):
-        names += [spec["name"] for spec in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
-    return names
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return rows
 
 
 def table(spec_dir, run):
     lines = (spec_dir / "table.md").read_text().splitlines()
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     body = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:] if line.strip()]
-    names = row_names()
-    if len(body) != len(names):
-        sys.exit(f"results_table: {len(body)} rows in table.md against {len(names)} in the configuration")
+    rows = specs()
+    if len(body) != len(rows):
+        sys.exit(f"results_table: {len(body)} rows in table.md against {len(rows)} in the configuration")
     typical = {}
     with open(spec_dir / "values.csv", newline="") as handle:
         for value in csv.DictReader(handle):
@@ -42,7 +42,10 @@ def table(spec_dir, run):
     col = {name: header.index(name) for name in ("Row", "Limit", "Worst", "Unit", "Where", "Status")}
     out = [f"From {run}.", "",
            "| row | what | limit | tt | worst | at | status |", "|---|---|---|---|---|---|---|"]
-    for name, cells in zip(names, body):
+    for spec, cells in zip(rows, body):
+        name = spec["name"]
+        if (cells[col["Row"]], cells[col["Unit"]]) != (spec["about"], spec.get("unit", "")):
+            sys.exit(f"results_table: table.md row '{cells[col['Row']]}' does not match {name}")
         unit = cells[col["Unit"]]
         limit = cells[col["Limit"]] + (f" {unit}" if unit else "")
         tt = typical.get(name, "")
