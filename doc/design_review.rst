@@ -87,8 +87,8 @@ The circuit that met every transistor row on schematic leaves was reviewed again
      - term_gate_error, term_gate_search and term_gate_search_mismatch (tt, ss_cold, ss_hot).
    * - The bias mirror ran 18% over 35 IREF at ff, 85 C and 1.32 V: the follower's Vgs collapsed hot, IREF's node fell to 0.57 V and the reference's cascode left saturation. VGBS moved 72 mV from VGB.
      - blocks the mirror row at a crossing
-     - The follower is replaced by a PMOS level shift and a gain stage into VGB, which hold IREF's node one PMOS Vgs above node A; VGBS is servoed to VGB by its own small amplifier, and a start-up branch pulls VGB up from zero. The mirror is within 0.9% of 35 IREF at every corner and at ff, 85 C at both supplies, VGBS within 1 mV of VGB, and the loop's phase margin at least 91 deg.
-     - mirror, mirror_fast_hot (ff_cold at 85 C, 1.08 and 1.32 V), vgbs_tracking, bias_loop.
+     - The follower is replaced by a PMOS level shift and a gain stage into VGB, which hold IREF's node one PMOS Vgs above node A; VGBS is servoed to VGB by its own small amplifier, and a start-up branch pulls VGB up from zero. The mirror is within 0.9% of 35 IREF at every corner and at ff, 85 C at both supplies, VGBS within 1 mV of VGB, and the loop's phase margin at least 91 deg. The VGBS amplifier's own loop has no loop-gain run; it is shown only by the gate DAC settling within 0.07 LSB after each code step (trim bench), and by the start-up bench.
+     - mirror, mirror_fast_hot (ff_cold at 85 C, 1.08 and 1.32 V), vgbs_tracking, bias_loop, trim_dac_settled.
    * - Ten tt samples moved TERM_D by up to +3.3% from its nominal trim, twice the budget, and no sample ran at ss_cold.
      - blocks the termination rows at ss_cold
      - The search bench finds each code by operating points and reads the termination at the code and at the exact balance, in seconds a sample. The replica's own spread is small (sigma 0.27% for TERM_D, 0.36 to 0.54% for TERM_G). A systematic +0.8 to 1.1% on TERM_D came from centring its replica on the middle of TERM_D's DC span, where the line sees the channel's conductance at its line end: RT and REFD moved 5 mV down. The trimmed TERM_D samples now lie within -0.67 to -0.21% in rf.
