@@ -79,11 +79,11 @@ The circuit that met every transistor row on schematic leaves was reviewed again
      - Covered by
    * - gm/ID 15 at 3.5 mA needs about 700 um of input device and 1.3 pF at each gate, which puts the gate line's cutoff near 5 GHz. The cell was built at 350 um, gm/ID 12.6 at typical.
      - degrades the method
-     - No change of the bias point. The plan and the README state the as-built sizing. gm/ID is 11.7 to 14.1 S/V over the corners and the fast, hot crossings.
+     - No change of the bias point. The plan and the README state the as-built sizing. gm/ID is 11.9 to 14.1 S/V over the corners and 11.6 S/V at fast and hot (bias bench of the CI run of commit 9ccf070).
      - bias bench: gm_id at every corner.
    * - TERM_G trimmed 3.5% high at ss_cold, put down to the subthreshold replica read across 50 mV.
      - blocks the termination rows
-     - The search bench showed two causes (schematic, ss_cold): about 1% from the replica, and 2 to 2.5% from the search, which stops on the last code whose replica is above 200 ohm while one gate code there is about 3%. The gate replica is now read across 25 mV (0.1% left at the balance at every corner), and its current, 127 uA, is 1.6% over the 125 uA that balances 200 ohm, which centres the last step on 50 ohm. TERM_G after the trim: -0.91 to +0.54% over the corners.
+     - The search bench showed two causes (schematic, ss_cold): about 1% from the replica, and 2 to 2.5% from the search, which stops on the last code whose replica is above 200 ohm while one gate code there is about 3%. The gate replica is now read across 25 mV (0.1% left at the balance at every corner), and its current, 127 uA, is 1.6% over the 125 uA that balances 200 ohm, which centres the last step on 50 ohm. In the CI run of commit 9ccf070 (extracted leaves) TERM_G after the trim lay within -2.06 to +0.94% over the corners, and at the code that the search by operating points finds within +0.12 to +0.96%. The trim at ss_hot ends one code below the search, which the rounded mean of the two searches allows.
      - term_gate_error, term_gate_search and term_gate_search_mismatch (tt, ss_cold, ss_hot).
    * - The bias mirror ran 18% over 35 IREF at ff, 85 C and 1.32 V: the follower's Vgs collapsed hot, IREF's node fell to 0.57 V and the reference's cascode left saturation. VGBS moved 72 mV from VGB.
      - blocks the mirror row at a crossing
@@ -99,7 +99,7 @@ The circuit that met every transistor row on schematic leaves was reviewed again
      - zandla_core lvs (open with a tool: reason for term_gate), make lvs-term-gate in make test.
    * - Extraction splits every finger into a device: the 140-finger cells became 980 devices and the trim transient at ss_hot would pass its 30-minute limit.
      - blocks CI's time limit
-     - The cell is 35 fingers of 10 um (70 devices a cell, about 1.3 ohm of gate resistance with both finger ends contacted). The trim transients start from a supply ramp on KLU, with reltol 1e-3, 500 ps clock edges and steps of up to 5 ns, and the startup tone window forces 31 ps steps by a source of its own. On a netlist split into fingers at tt the trim transient took 13,354 points against 31,663, with the same codes. Whole-IP runs now take about 5 CPU minutes each.
+     - The cell is 35 fingers of 10 um (70 devices a cell, about 1.3 ohm of gate resistance with both finger ends contacted). The trim transients start from a supply ramp on KLU, with reltol 1e-3, 500 ps clock edges and steps of up to 5 ns, and the startup tone window forces 31 ps steps by a source of its own. On a netlist split into fingers at tt the trim transient took 13,354 points against 31,663, with the same codes. In the CI run of commit 9ccf070 an rf run took 392 to 463 CPU seconds and a startup run 454 to 567, and CI took 28 minutes on 8 cores.
      - bench CPU times in the README; CI's wall time.
    * - Extraction is capacitance only, so the metal resistance of the termination and replica rails is never simulated.
      - blocks the termination rows in silicon
