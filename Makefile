@@ -39,7 +39,7 @@ LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 layout: $(LAYOUTS) $(BUILD)/layout/term_gate.extracted.spice
 
 # Magic writes no EXTBlock over rppd and no isolbox marker, which the kit's KLayout decks need
-$(BUILD)/layout/%.gds: layout/%.tcl layout/gds_markers.py
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/termination.tcl layout/gds_markers.py
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null

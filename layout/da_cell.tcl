@@ -6,10 +6,7 @@ drc off
 file delete -force da_cell.mag {*}[glob -nocomplain da_cell_*.mag]
 load da_cell -silent
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Generated subcells take the cell's own names: the other drawn leaves write to the same folder
 proc place {instance generator x y args} {
@@ -18,14 +15,6 @@ proc place {instance generator x y args} {
     cellname rename [instance list celldef $instance] da_cell_$instance
     select cell $instance
     move to ${x}um ${y}um
-    select clear
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
     select clear
 }
 
@@ -132,18 +121,18 @@ foreach layer {via2 via3 via4} {
 # Drain rail
 rect m2 [expr {$x0 + 1.0}] [expr {$top - $rail}] [expr {$x0 + $width}] $top
 
-# Gate runs, joined below the VSS rail, and the lead to the bottom edge
+# Gate runs, joined below the VSS rail, and the feed to the bottom edge
 set gate_bar [expr {$vss_bottom - 0.4 - $run}]
-set lead [expr {$x0 + $width / 2.0}]
+set feed [expr {$x0 + $width / 2.0}]
 rect m1 [expr {$left_run - $run}] $gate_bar $left_run [expr {$y0 + $ring_top}]
 rect m1 $right_run $gate_bar [expr {$right_run + $run}] [expr {$y0 + $ring_top}]
 rungs $left_run [expr {$x0 + $ring_left}] [expr {$y0 + $ring_bottom + 0.4}] [expr {$y0 + $ring_top - 0.4}]
 rungs $right_run [expr {$x0 + $ring_right}] [expr {$y0 + $ring_bottom + 0.4}] [expr {$y0 + $ring_top - 0.4}]
 rect m1 [expr {$left_run - $run}] $gate_bar [expr {$right_run + $run}] [expr {$gate_bar + $run}]
-rect m1 [expr {$lead - $run / 2.0}] 0 [expr {$lead + $run / 2.0}] $gate_bar
-rect m1 [expr {$lead - 1.0}] 0 [expr {$lead + 1.0}] 1.2
-rect m2 [expr {$lead - 1.0}] 0 [expr {$lead + 1.0}] 1.2
-rect via1 [expr {$lead - 0.8}] 0.2 [expr {$lead + 0.8}] 1.0
+rect m1 [expr {$feed - $run / 2.0}] 0 [expr {$feed + $run / 2.0}] $gate_bar
+rect m1 [expr {$feed - 1.0}] 0 [expr {$feed + 1.0}] 1.2
+rect m2 [expr {$feed - 1.0}] 0 [expr {$feed + 1.0}] 1.2
+rect via1 [expr {$feed - 0.8}] 0.2 [expr {$feed + 0.8}] 1.0
 
 # Cascode gate run, up to the via stack above the bottom plate
 set island [expr {$plate + 0.7}]
@@ -161,7 +150,7 @@ rect m6 0.8 [expr {$plate - 1.2}] 2.6 [expr {$top - 0.2}]
 rect via5 1.2 [expr {$island + 0.6}] 2.2 [expr {$island + 1.7}]
 
 # Ports, in the schematic's order
-pin g 1 m2 [expr {$lead - 1.0}] 0 [expr {$lead + 1.0}] 1.2
+pin g 1 m2 [expr {$feed - 1.0}] 0 [expr {$feed + 1.0}] 1.2
 pin d 2 m2 [expr {$x0 + 1.0}] [expr {$top - $rail}] [expr {$x0 + $width}] $top
 pin vcas 3 m2 0.4 $island $left_run [expr {$top - 0.2}]
 pin vss 4 m2 $x0 $vss_bottom [expr {$x0 + $width}] [expr {$y0 + 0.6}]

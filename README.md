@@ -133,7 +133,7 @@ On a fresh machine these two commands do all set-up (a Python venv under build/,
 | folder | contents |
 |---|---|
 | cells | xschem leaves: da_cell, term_gate, term_drain, bias, dac6, cmp_sa, cal_mux, decap |
-| layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators, the GDS marker step, term_gate's netlist with its isolbox, and the reader of KLayout's LVS report |
+| layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators with their shared drawing procedures, the GDS marker step, term_gate's netlist with its isolbox, and the reader of KLayout's LVS report |
 | spice | hand-written levels above the leaves: lines, da_core, zandla, the co-simulated logic's bridges |
 | rtl, tb | TERM_CAL in SystemVerilog, its d_cosim wrapper, and its Icarus test |
 | benches | rf and search (command benches), startup, bias, trim, cell_gm and term_span (decks) |
