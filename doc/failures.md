@@ -78,7 +78,7 @@ Fix: the startup deck runs with KLU. The first microsecond at ss_hot then took 1
 
 ## Bias mirror at ff with 85 C
 At ff_cold with the temperature raised to 85 C each cell drew 4.14 mA, 18.3% over 35 IREF, and 5.4% at 1.08 V (`signoff sim signoff/zandla.toml bias --corner ff_cold --at temp=85`). The follower from IREF's node to VGB had only 0.13 V of Vgs there, so IREF's node sat at 0.57 V while the cells' node A was at 0.80 V. The reference's cascode, its gate at VDD like the cells', was in triode, and the reference's node A no longer followed the cells'. A follower ties IREF's node to VGB, but the cascode needs it a little below VDD, and no follower size gave both at ss_cold with 1.08 V and at ff with 85 C and 1.32 V. The diode that took the gate DAC's string also let VGBS sit 35 to 72 mV above VGB, since the string's current per finger was not the cells'.
-Fix: IREF's node is the source of a PMOS whose gate is the reference's node A, so it sits one PMOS Vgs above node A, 150 to 240 mV below VDD at every corner, and the cascode keeps 100 mV or more above its saturation voltage. The PMOS's drain current, about 1 uA, drives VGB through an NMOS and a PMOS mirror with a gain of 12, against a small sink at VGB. The follower and the 16 kohm, 3.8 pF lead network are gone, since VGB with its 200 pF is now the only slow node and the loop keeps more than 90 deg of phase margin. While VGB is far below its value a PMOS from VDD pulls it up, because IREF alone cannot charge VGB's 1.2 nF before the trim starts. VGBS is now held at VGB by a cascoded amplifier driving a sink beside a 12-finger diode. The diode gives the string a low impedance at the DAC's code steps, and the amplifier is kept slow, so a code step's kick does not move the DAC's later outputs. The worst cell current is within 0.9% of 35 IREF and VGBS within 1 mV of VGB at the four corners and at ff with 85 C, with 1.08 V, and with both (bias bench, schematic netlists).
+Fix: IREF's node is the source of a PMOS whose gate is the reference's node A, so it sits one PMOS Vgs above node A, 150 to 240 mV below VDD at every corner, and the cascode keeps 100 mV or more above its saturation voltage. The PMOS's drain current, about 1 uA, drives VGB through an NMOS and a PMOS mirror with a gain of 12, against a small sink at VGB. The follower and the 16 kohm, 3.8 pF compensation network are gone, since VGB with its 200 pF is now the only slow node and the loop keeps more than 90 deg of phase margin. While VGB is far below its value a PMOS from VDD pulls it up, because IREF alone cannot charge VGB's 1.2 nF before the trim starts. VGBS is now held at VGB by a cascoded amplifier driving a sink beside a 12-finger diode. The diode gives the string a low impedance at the DAC's code steps, and the amplifier is kept slow, so a code step's kick does not move the DAC's later outputs. The worst cell current is within 0.9% of 35 IREF and VGBS within 1 mV of VGB at the four corners and at ff with 85 C, with 1.08 V, and with both (bias bench, schematic netlists).
 
 ## Mirror ratio with wide fingers
 The gain cell was redrawn with fewer, wider fingers to keep the extracted netlist small. With 28 fingers of 12.5 um against the bias block's reference of four 2.5 um fingers, the cells drew 5.5 mA from 100 uA (tt), since a narrow finger has a higher threshold than a wide one.
