@@ -15,7 +15,7 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 all: venv netlists cosim-lib layout
 
-include mk/logic.mk
+include mk/logic.mk mk/model.mk mk/flow.mk
 
 netlists: $(NETLISTS)
 
@@ -85,6 +85,7 @@ $(VENV)/.installed: pyproject.toml
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
+	$(MAKE) logic-bench
 	$(MAKE) lvs-term-gate
 
 # every configuration; the benches run the venv's python3

@@ -18,6 +18,7 @@ from zandla_rf import (
     read_noise_raw,
     read_raw_table,
     read_s_network,
+    read_table,
     ripple,
     value_at,
 )
@@ -77,7 +78,7 @@ meas tran vgb_end find v(vgb) at={TRIM_STOP - 50e-9}
 
 def held_digital(levels, vdd):
     lines = [".subckt term_cal_digital " + " ".join(DIGITAL_PORTS),
-             "* outputs held at the levels the trim transient ended with"]
+             "* outputs held at the levels the bench gives"]
     for name in CODES + CONTROLS:
         level = vdd if levels[name] else 0.0
         lines.append(f"V{name} {name}_s vss {level}")
@@ -88,28 +89,70 @@ def held_digital(levels, vdd):
     return "\n".join(lines)
 
 
-def ac_deck(env, levels):
-    vdd = float(env["SIGNOFF_VDD"])
-    temp = float(env["SIGNOFF_TEMP"])
-    return f"""* zandla rf bench: S-parameters and noise at the trimmed codes
-{header(env)}
-{held_digital(levels, vdd)}
+def vcas_steps(vdd):
+    """Cascode gate voltages for the gain control curve, from 0.5 V up to the supply."""
+    steps = list(np.arange(0.5, vdd - 0.05, 0.1)) + [vdd]
+    return [round(float(step), 4) for step in steps]
+
+
+def sweep_vcas(vdd):
+    lines = ["* gain control: S21 at 2 GHz against the cascode gate"]
+    for index, vcas in enumerate(vcas_steps(vdd)):
+        lines += [f"alter Vcas dc = {vcas}", "ac lin 1 2g 2g", f"wrdata vcas{index}.txt v(p2)"]
+    lines.append(f"alter Vcas dc = {vdd}")
+    return "\n".join(lines)
+
+
+def held_circuit(env, levels, reset_level):
+    """The whole IP with the logic's outputs held, both ports driven from 50 ohm."""
+    return f"""{header(env)}
+{held_digital(levels, float(env["SIGNOFF_VDD"]))}
 
 Vdd vdd_s 0 {{vdd}}
 Vs1 s1 0 dc 0 ac 1
 Vs2 s2 0 dc 0 ac 0
 Vclk clk 0 0
-Vrst rst_n 0 {{vdd}}
+Vrst rst_n 0 {reset_level}
 Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
-* the source resistor sits at the circuit's temperature, which the noise figure takes in
 .options sparse
+"""
 
+
+def reset_deck(env, levels):
+    """S-parameters at the codes that reset leaves, before any trim."""
+    return f"""* zandla rf bench: S-parameters at the reset codes
+{held_circuit(env, levels, 0)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1meg 20g
+wrdata reset_port1.txt v(p1) v(p2)
+alter Vs1 acmag = 0
+alter Vs2 acmag = 1
+ac dec 40 1meg 20g
+wrdata reset_port2.txt v(p1) v(p2)
+.endc
+.end
+"""
+
+
+def ac_deck(env, levels, curves):
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    return f"""* zandla rf bench: S-parameters and noise at the trimmed codes
+* the source resistor sits at the circuit's temperature, which the noise figure takes in
+{held_circuit(env, levels, "{vdd}")}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 print v(vgb)
+* supply current and its share in the cells, which the choke carries
+let supply_ma = -1000*i(Vdd)
+let cells_ma = 1000*i(l.xdut.xan.xamp.xch.l1)
+print supply_ma cells_ma
 ac dec 40 1meg 20g
 wrdata port1.txt v(p1) v(p2)
 
@@ -129,7 +172,8 @@ wrdata port2.txt v(p1) v(p2)
 
 alter Vs2 acmag = 0
 alter Vs1 acmag = 1
-noise v(p2) Vs1 lin 5 2g 4g 1
+{sweep_vcas(vdd) if curves else "* gain control curve: nominal runs only"}
+noise v(p2) Vs1 lin 60 0.1g 6g 1
 setplot previous
 set filetype=ascii
 write noise.raw
@@ -138,9 +182,38 @@ write noise.raw
 """, temp
 
 
+def datasheet_curves(env, folder, frequency):
+    """Gain against the cascode gate, and S-parameters at the codes that reset leaves."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vcas_rows = []
+    for index, vcas in enumerate(vcas_steps(vdd)):
+        names, table = read_table(folder / f"vcas{index}.txt")
+        if names != ["frequency", "v(p2)", "v(p2)"] or table.shape != (1, 3):
+            sys.exit(f"rf: vcas{index}.txt holds {names} {table.shape}, not one complex v(p2)")
+        vcas_rows.append((vcas, 20 * np.log10(2 * abs(complex(table[0, 1], table[0, 2])))))
+    np.savetxt(folder / "gain_vcas.txt", vcas_rows, fmt="%.5g", header="vcas_v s21_2g_db")
+
+    reset_levels = {name: 0 for name in CODES + CONTROLS}
+    reset_levels.update({f"code_d{bit}": 1 for bit in range(6)})
+    ngspice(BENCH, reset_deck(env, reset_levels), folder, "reset")
+    reset_network = read_s_network(folder / "reset_port1.txt", folder / "reset_port2.txt")
+    if not np.allclose(reset_network.f, frequency):
+        sys.exit("rf: the reset run's frequencies are not the trimmed run's")
+    reset_s21_db = 20 * np.log10(np.abs(reset_network.s[:, 1, 0]))
+    reset_s11_db = 20 * np.log10(np.abs(reset_network.s[:, 0, 0]))
+    return {
+        "s21_2g_vcas_top_db": vcas_rows[-1][1],
+        "reset_ripple_db": ripple(frequency, reset_s21_db, PASSBAND),
+        "reset_s21_2g_db": value_at(frequency, reset_s21_db, 2e9),
+        "reset_s11_max_db": largest(frequency, reset_s11_db, PASSBAND),
+    }
+
+
 def main():
     env, folder = environment(BENCH)
     vdd = float(env["SIGNOFF_VDD"])
+    # datasheet curves (gain control, reset codes) at the corners, not for each mismatch sample
+    curves = not env.get("SIGNOFF_SEED")
 
     # trim from reset
     log = ngspice(BENCH, trim_deck(env), folder, "trim")
@@ -155,9 +228,9 @@ def main():
         sys.exit("rf: cmp_en still high after DONE")
 
     # small signal at the final codes
-    deck, temp = ac_deck(env, levels)
+    deck, temp = ac_deck(env, levels, curves)
     log = ngspice(BENCH, deck, folder, "ac")
-    ac = values(BENCH, log, [r"v\(vgb\)", "rterm_g_100m", "rterm_d_100m"])
+    ac = values(BENCH, log, [r"v\(vgb\)", "rterm_g_100m", "rterm_d_100m", "supply_ma", "cells_ma"])
     vgb_ac = ac[r"v\(vgb\)"]
 
     # The ac run rebuilds the circuit, so its mismatch draws must be the trim run's.
@@ -166,6 +239,7 @@ def main():
                  f"{trim['vgb_end']:.4f} V after the trim; the two runs differ")
 
     network = read_s_network(folder / "port1.txt", folder / "port2.txt")
+    network.write_touchstone(str(folder / f"zandla_{folder.name}"))
     frequency = network.f
     s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
     s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
@@ -179,6 +253,7 @@ def main():
     input_noise = table[:, names.index("inoise_spectrum")]
     nf_db = noise_figure_db(value_at(noise_frequency, input_noise, 3e9), temp + 273.15)
     shares = noise_shares(noise_frequency, output_noise, contributions, NOISE_GROUPS, 3e9)
+
 
     figures = {
         "s21_2g_db": value_at(frequency, s21_db, 2e9),
@@ -195,7 +270,11 @@ def main():
         "term_g_err_pct": 100 * (ac["rterm_g_100m"] / 50 - 1),
         "term_d_err_pct": 100 * (ac["rterm_d_100m"] / 50 - 1),
         "done_us": trim["t_done"] * 1e6,
+        "supply_ma": ac["supply_ma"],
+        "cells_ma": ac["cells_ma"],
     }
+    if curves:
+        figures.update(datasheet_curves(env, folder, frequency))
     for group, share in shares.items():
         figures[f"noise_{group}_pct"] = 100 * share
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -1,4 +1,4 @@
-# TERM_CAL logic: d_cosim library, lint and Icarus test
+# TERM_CAL logic: d_cosim library, lint, Icarus test and the logic bench
 
 BUILD ?= build
 NGSPICE ?= ngspice
@@ -18,7 +18,7 @@ COSIM_OBJ := $(COSIM_DIR)/term_cal_cosim_obj
 COSIM_LIB := $(COSIM_DIR)/term_cal_cosim.so
 LOGIC_DIR := $(BUILD)/logic
 
-.PHONY: cosim-lib cosim-test logic-test logic-lint
+.PHONY: cosim-lib cosim-test logic-test logic-lint logic-bench
 
 cosim-lib: $(COSIM_LIB)
 
@@ -52,3 +52,10 @@ logic-test: logic-lint
 	$(VVP) -n $(LOGIC_DIR)/term_cal_tb.vvp > $(LOGIC_DIR)/term_cal_tb.log; \
 	    status=$$?; cat $(LOGIC_DIR)/term_cal_tb.log; exit $$status
 	grep -q '^failures = 0$$' $(LOGIC_DIR)/term_cal_tb.log
+
+# The cocotb bench and the reset test, as signoff runs them, with the venv's cocotb
+logic-bench: venv logic-lint
+	mkdir -p $(LOGIC_DIR)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) benches/logic.py > $(LOGIC_DIR)/figures.txt; \
+	    status=$$?; cat $(LOGIC_DIR)/figures.txt; exit $$status
+	grep -q '^failures = 0$$' $(LOGIC_DIR)/figures.txt

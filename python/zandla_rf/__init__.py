@@ -10,6 +10,8 @@ from .figures import (
     stability,
     value_at,
 )
+from .linearity import available_dbm, cubic_coefficient, power_dbm, tone_amplitudes, two_tone_intercept
+from .model_fit import cell_parameters, cell_y, noise_gamma, shunt_parameters, y_matrix
 from .noise import noise_figure_db, noise_shares, read_noise_contributions, read_noise_raw
 from .raw import read_raw, read_raw_table
 from .search import crossing, sar_code
@@ -19,12 +21,18 @@ from .wrdata import read_table, read_wrdata
 __all__ = [
     "PASSBAND",
     "STABILITY_BAND",
+    "available_dbm",
     "bandwidth_3db",
+    "cell_parameters",
+    "cell_y",
     "crossing",
+    "cubic_coefficient",
     "largest",
     "least_k",
     "noise_figure_db",
+    "noise_gamma",
     "noise_shares",
+    "power_dbm",
     "read_noise_contributions",
     "read_noise_raw",
     "read_raw",
@@ -33,8 +41,12 @@ __all__ = [
     "read_table",
     "read_wrdata",
     "ripple",
-    "sar_code",
     "s_network",
+    "sar_code",
+    "shunt_parameters",
     "stability",
+    "tone_amplitudes",
+    "two_tone_intercept",
     "value_at",
+    "y_matrix",
 ]

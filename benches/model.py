@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+"""model bench: block sweeps at the corner, the behavioural model's fit, and the model against the transistors."""
+
+import math
+import re
+import resource
+import sys
+
+import numpy as np
+
+from bench_tools import ROOT, environment, header, ngspice, values
+from rf import CODES, CONTROLS, held_digital
+from search import balance_deck, circuit, taps
+from zandla_rf import (
+    available_dbm,
+    bandwidth_3db,
+    cell_parameters,
+    cubic_coefficient,
+    noise_figure_db,
+    noise_gamma,
+    power_dbm,
+    read_raw,
+    read_raw_table,
+    read_s_network,
+    read_table,
+    sar_code,
+    shunt_parameters,
+    tone_amplitudes,
+    two_tone_intercept,
+    value_at,
+    y_matrix,
+)
+
+BENCH = "model"
+OSDI = ROOT / "build/model/zandla_model.osdi"
+
+# cell sweeps
+GATE_SPAN = 0.06
+GATE_STEP = 1e-3
+CELL_FREQUENCIES = "lin 48 0.25g 12g"
+
+# two tones 20 MHz apart, read over a window of 100 ns after the lines and choke settle
+TONES = (1.99e9, 2.01e9)
+PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
+SETTLE = 60e-9
+WINDOW = 100e-9
+STEP = 1e-12
+# tone levels below the intercept that the fitted cubic predicts, in dB; the highest is kept
+# 25 dB down, where the fundamental is within 0.1 dB of linear
+BACKOFF = (40, 35, 30, 25)
+
+AC_SWEEP = "dec 40 100meg 20g"
+
+
+def fail(message):
+    sys.exit(f"{BENCH}: {message}")
+
+
+def complex_columns(path, names):
+    """Complex vectors of an ac wrdata table, by name, and its frequency."""
+    header_names, table = read_table(path)
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    if header_names != expected:
+        fail(f"{path.name} holds {header_names}, expected {expected}")
+    return table[:, 0], [table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
+                         for index in range(len(names))]
+
+
+# trim searches and terminations, in the amplifier with its bias
+
+def termination_deck(env, control_g, control_d):
+    # line current into each end over the voltage across it, as the rf bench reads them
+    choke_parallel = 10 * 2 * math.pi * 5e9 * 1e-6
+    return f"""* zandla model bench: bias and terminations at the searched codes
+{circuit(env, "ctlg", "ctld")}
+Vctlg ctlg 0 {control_g:.6f}
+Vctld ctld 0 {control_d:.6f}
+.options sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vgb_v = v(vgb)
+let vdd_v = v(vdd)
+let drain_v = v(xamp.d2)
+let cells_a = i(l.xamp.xch.l1)
+print vgb_v vdd_v drain_v cells_a
+ac lin 20 100meg 2g
+let yg = i(l.xamp.xgl.x4.l1)/(v(xamp.gend)-v(vgb))
+let id = i(l.xamp.xch.l1)+(v(vdd)-v(xamp.dend))/{choke_parallel:.6g}-i(l.xamp.xdl.x1.l1)
+let yd = id/(v(xamp.dend)-v(vdd))
+wrdata terminations.txt yg yd
+.endc
+.end
+"""
+
+
+def searched_codes(env, folder):
+    """Each DAC's code after its SAR search, and that tap's voltage."""
+    ngspice(BENCH, balance_deck(env), folder, "balance")
+    operating = read_raw(folder / "taps.raw")
+    sweep = read_raw(folder / "balance.raw")
+    level = sweep.get("v(v-sweep)")
+    if level is None or len(level) < 100:
+        fail(f"the control sweep holds {0 if level is None else len(level)} points")
+
+    codes, controls = {}, {}
+    for side, dac in (("g", "dacg"), ("d", "dacd")):
+        tap = taps(operating, dac)
+        if tap[0] < level[0] or tap[-1] > level[-1]:
+            fail(f"{dac} taps run outside the control sweep")
+        codes[side] = sar_code(np.interp(tap, level, sweep[f"balance_{side}"]))
+        controls[side] = tap[codes[side]]
+    return codes, controls
+
+
+def terminations_at(env, folder, controls):
+    log = ngspice(BENCH, termination_deck(env, controls["g"], controls["d"]), folder, "terminations")
+    bias = values(BENCH, log, ["vgb_v", "vdd_v", "drain_v", "cells_a"])
+    frequency, (gate, drain) = complex_columns(folder / "terminations.txt", ["yg", "yd"])
+    terminations = {}
+    for side, admittance in (("g", gate), ("d", drain)):
+        conductance, capacitance = shunt_parameters(frequency, admittance)
+        terminations[f"term_{side}_conductance"] = conductance
+        terminations[f"term_{side}_capacitance"] = capacitance
+    return bias, terminations
+
+
+# one gain cell at the amplifier's bias, and the drain line's padding capacitor
+
+def padding_size():
+    # the three padding capacitors of the drain line, which must match
+    text = (ROOT / "spice/lines.spice").read_text()
+    body = re.search(r"^\.subckt drain_line .*?^\.ends", text, re.M | re.S)
+    sizes = re.findall(r"^XC\d\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s*$",
+                       body.group(0) if body else "", re.M)
+    if len(sizes) != 3 or len(set(sizes)) != 1:
+        fail(f"drain_line holds padding {sizes}, not three equal cap_cmim")
+    return sizes[0]
+
+
+def cell_deck(env, bias):
+    vgb, vdd, drain = bias["vgb_v"], bias["vdd_v"], bias["drain_v"]
+    width, length = padding_size()
+    return f"""* zandla model bench: one gain cell at the amplifier's bias
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.option method=gear reltol=1e-4
+.options sparse
+
+* the drain is held through 1 ohm, across which its noise current is read
+Xcell g d vcas 0 da_cell
+Vg g 0 dc {vgb:.6f} ac 1
+Vd dsrc 0 dc {drain:.6f} ac 0
+Rsense dsrc d 1 noisy=0
+Vcas vcas_s 0 {vdd:.6f}
+Rcas vcas_s vcas 1k noisy=0
+
+Xpad pad 0 cap_cmim w={width} l={length}
+Vpad pad 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let cell_a = -i(vd)
+print cell_a
+ac {CELL_FREQUENCIES}
+let ig = -i(vg)
+let id = -i(vd)
+let ipad = -i(vpad)
+wrdata cell_gate.txt v(g) v(d) ig id ipad
+alter Vg acmag = 0
+alter Vd acmag = 1
+ac {CELL_FREQUENCIES}
+let ig = -i(vg)
+let id = -i(vd)
+wrdata cell_drain.txt v(g) v(d) ig id
+alter Vd acmag = 0
+alter Vg acmag = 1
+noise v(d,dsrc) Vg lin 3 2g 4g
+setplot previous
+set filetype=ascii
+write cell_noise.raw onoise_spectrum
+dc Vg {vgb - 2 * GATE_SPAN:.6f} {vgb + 2 * GATE_SPAN:.6f} {GATE_STEP}
+write cell_dc.raw i(vd)
+.endc
+.end
+"""
+
+
+def fit_cell(env, folder, bias):
+    log = ngspice(BENCH, cell_deck(env, bias), folder, "cell")
+    cell_current = values(BENCH, log, ["cell_a"])["cell_a"]
+
+    frequency, gate_drive = complex_columns(folder / "cell_gate.txt", ["v(g)", "v(d)", "ig", "id", "ipad"])
+    frequency_d, drain_drive = complex_columns(folder / "cell_drain.txt", ["v(g)", "v(d)", "ig", "id"])
+    if not np.array_equal(frequency, frequency_d):
+        fail("the cell's two ac runs differ in frequency")
+    y = y_matrix(gate_drive[:4], drain_drive)
+    cell = cell_parameters(frequency, y)
+    pad_capacitance = float(np.mean(gate_drive[4].imag / (2 * np.pi * frequency)))
+
+    noise = read_raw(folder / "cell_noise.raw")
+    drain_noise = noise["onoise_spectrum"] ** 2
+    if len(drain_noise) != 3:
+        fail(f"cell noise holds {len(drain_noise)} points")
+    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+    cell["gamma"] = noise_gamma(drain_noise, cell["gm"], kelvin)
+
+    sweep = read_raw(folder / "cell_dc.raw")
+    gm_dc, cell["gm3"] = cubic_coefficient(sweep["v(v-sweep)"], -sweep["i(vd)"], bias["vgb_v"], GATE_SPAN)
+    return cell, pad_capacitance, {"cell_ma": 1e3 * cell_current, "gm_dc_ms": 1e3 * gm_dc}
+
+
+# the model: S-parameters and noise, then two tones
+
+def model_header(env, parameters):
+    params = "\n".join(f".param {name} = {value:.8g}" for name, value in parameters.items())
+    return f""".include {ROOT}/model/zandla_model.spice
+{params}
+.temp {float(env['SIGNOFF_TEMP'])}"""
+
+
+def small_signal_control():
+    # two drives for the S-parameters, then .noise at the output
+    return "\n".join([
+        "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"ac {AC_SWEEP}", "wrdata port1.txt v(p1) v(p2)",
+        "alter Vs1 acmag = 0", "alter Vs2 acmag = 1",
+        f"ac {AC_SWEEP}", "wrdata port2.txt v(p1) v(p2)",
+        "alter Vs2 acmag = 0", "alter Vs1 acmag = 1",
+        "noise v(p2) Vs1 lin 5 2g 4g", "setplot previous",
+        "set filetype=ascii", "write noise.raw inoise_spectrum"])
+
+
+def model_ac_deck(env, parameters):
+    return f"""* zandla model bench: the model's S-parameters and noise
+{model_header(env, parameters)}
+Vs1 s1 0 dc 0 ac 1
+Vs2 s2 0 dc 0 ac 0
+Rs1 s1 p1 50
+Rs2 s2 p2 50 noisy=0
+Xmodel p1 p2 zandla_model
+
+.control
+pre_osdi {OSDI}
+{small_signal_control()}
+.endc
+.end
+"""
+
+
+def model_tone_deck(env, parameters, amplitudes):
+    # one copy of the model for each level, so a single run serves them all
+    copies = []
+    for index, amplitude in enumerate(amplitudes):
+        copies.append(f"""Vlow{index} s{index} m{index} dc 0 sin(0 {amplitude:.6g} {TONES[0]:g})
+Vhigh{index} m{index} 0 dc 0 sin(0 {amplitude:.6g} {TONES[1]:g})
+Rs{index} s{index} in{index} 50
+Xmodel{index} in{index} out{index} zandla_model
+Rl{index} out{index} 0 50""")
+    saved = " ".join(f"v(out{index})" for index in range(len(amplitudes)))
+    return f"""* zandla model bench: two tones at 2 GHz
+{model_header(env, parameters)}
+{chr(10).join(copies)}
+.option method=gear reltol=1e-6
+
+.control
+pre_osdi {OSDI}
+set num_threads=1
+save {saved}
+tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE - 1e-9:g} {STEP:g}
+set filetype=ascii
+write tones.raw {saved}
+.endc
+.end
+"""
+
+
+def predicted_intercept_dbm(cell):
+    # a lone cubic stage, with the gate at half the source EMF
+    if cell["gm3"] == 0:
+        fail("the fitted cubic term is zero, so no tone level can be planned")
+    amplitude = math.sqrt(4 / 3 * cell["gm"] / abs(cell["gm3"]))
+    return float(available_dbm(2 * amplitude))
+
+
+def intercept(env, folder, parameters, cell):
+    predicted = predicted_intercept_dbm(cell)
+    levels = np.array([predicted - backoff for backoff in BACKOFF])
+    amplitudes = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (levels / 10))
+    if not np.allclose(available_dbm(amplitudes), levels):
+        fail("tone amplitudes do not give the planned levels")
+
+    ngspice(BENCH, model_tone_deck(env, parameters, amplitudes), folder, "tones")
+    run = read_raw(folder / "tones.raw")
+    lower, upper = [[], []], [[], []]
+    for index in range(len(amplitudes)):
+        spectrum = tone_amplitudes(run["time"], run[f"v(out{index})"], TONES + PRODUCTS, SETTLE, WINDOW)
+        output = power_dbm(spectrum)
+        lower[0].append(output[0])
+        upper[0].append(output[1])
+        lower[1].append(output[2])
+        upper[1].append(output[3])
+    try:
+        result = two_tone_intercept(levels, lower, upper)
+    except ValueError as error:
+        fail(f"two-tone intercept: {error}")
+    result["predicted_dbm"] = predicted
+    return result
+
+
+# the transistors at the same codes
+
+def transistor_levels(codes):
+    """Logic levels that hold both codes, with the comparator and multiplexer idle."""
+    levels = {name: 0 for name in CODES + CONTROLS}
+    for side in ("g", "d"):
+        for bit in range(6):
+            levels[f"code_{side}{bit}"] = (codes[side] >> bit) & 1
+    return levels
+
+
+def transistor_deck(env, codes):
+    return f"""* zandla model bench: the transistor netlist at the searched codes
+{header(env)}
+{held_digital(transistor_levels(codes), float(env["SIGNOFF_VDD"]))}
+
+Vdd vdd_s 0 {{vdd}}
+Vs1 s1 0 dc 0 ac 1
+Vs2 s2 0 dc 0 ac 0
+Vclk clk 0 0
+Vrst rst_n 0 {{vdd}}
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+.options sparse
+
+.control
+{small_signal_control()}
+.endc
+.end
+"""
+
+
+def small_signal_figures(folder, kelvin):
+    network = read_s_network(folder / "port1.txt", folder / "port2.txt")
+    s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
+    names, table = read_raw_table(folder / "noise.raw")
+    if names != ["frequency", "inoise_spectrum"]:
+        fail(f"noise.raw holds {names}")
+    return {
+        "s21_2g_db": value_at(network.f, s21_db, 2e9),
+        "bw3db_ghz": bandwidth_3db(network.f, s21_db) / 1e9,
+        "nf_3g_db": float(noise_figure_db(value_at(table[:, 0], table[:, 1], 3e9), kelvin)),
+    }
+
+
+def main():
+    env, folder = environment(BENCH)
+    if not OSDI.is_file():
+        fail(f"{OSDI} is missing (make model)")
+    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+
+    # block sweeps and the fit
+    codes, controls = searched_codes(env, folder)
+    bias, terminations = terminations_at(env, folder, controls)
+    cell, pad_capacitance, cell_figures = fit_cell(env, folder, bias)
+    parameters = {f"cell_{name}": value for name, value in cell.items()}
+    parameters.update(terminations)
+    parameters["pad_capacitance"] = pad_capacitance
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            fail(f"{name} fitted as {value}")
+    (folder / "fit.spice").write_text(
+        "".join(f".param {name} = {value:.8g}\n" for name, value in parameters.items()))
+
+    # model
+    ngspice(BENCH, model_ac_deck(env, parameters), folder, "model_ac")
+    model = small_signal_figures(folder, kelvin)
+    tones = intercept(env, folder, parameters, cell)
+
+    # transistors
+    transistor_folder = folder / "transistors"
+    transistor_folder.mkdir(exist_ok=True)
+    ngspice(BENCH, transistor_deck(env, codes), transistor_folder, "ac")
+    transistors = small_signal_figures(transistor_folder, kelvin)
+
+    figures = {
+        "s21_err_db": abs(model["s21_2g_db"] - transistors["s21_2g_db"]),
+        "iip3_2g_dbm": tones["iip3_dbm"],
+        "s21_2g_db": model["s21_2g_db"],
+        "transistor_s21_2g_db": transistors["s21_2g_db"],
+        "bw3db_ghz": model["bw3db_ghz"],
+        "transistor_bw3db_ghz": transistors["bw3db_ghz"],
+        "nf_3g_db": model["nf_3g_db"],
+        "transistor_nf_3g_db": transistors["nf_3g_db"],
+        "im3_slope": tones["slope"],
+        "iip3_predicted_dbm": tones["predicted_dbm"],
+        "code_g": codes["g"],
+        "code_d": codes["d"],
+        "vgb_v": bias["vgb_v"],
+        **cell_figures,
+        "gm_ms": 1e3 * cell["gm"],
+        "gm3_a_v3": cell["gm3"],
+        "zero_ps": 1e12 * cell["zero_time"],
+        "pole_ps": 1e12 * cell["pole_time"],
+        "cgate_ff": 1e15 * cell["gate_capacitance"],
+        "cchannel_ff": 1e15 * cell["channel_capacitance"],
+        "rchannel_ohm": cell["channel_resistance"],
+        "cdrain_ff": 1e15 * cell["drain_capacitance"],
+        "rdrain_ohm": cell["drain_resistance"],
+        "gdrain_ms": 1e3 * cell["drain_conductance"],
+        "cfeedback_ff": 1e15 * cell["feedback_capacitance"],
+        "gamma": cell["gamma"],
+        "term_g_ohm": 1 / terminations["term_g_conductance"],
+        "term_d_ohm": 1 / terminations["term_d_conductance"],
+        "term_g_ff": 1e15 * terminations["term_g_capacitance"],
+        "term_d_ff": 1e15 * terminations["term_d_capacitance"],
+        "pad_ff": 1e15 * pad_capacitance,
+    }
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

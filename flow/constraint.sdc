@@ -1,0 +1,23 @@
+# TERM_CAL timing at the IP's pins
+current_design term_cal
+
+set clk_period 20.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# Ports
+# cmp comes from the StrongARM latch and rst_n from the bench, both on the clock edge.
+# The minimum delay stands for their own clock-to-output time.
+set inputs [get_ports {rst_n cmp}]
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $inputs
+set_input_delay -clock clk -min 0.5 $inputs
+set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# On-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

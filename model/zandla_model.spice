@@ -1,0 +1,48 @@
+* zandla behavioural model: three cells on the gate and drain lines, choke and terminations
+*
+* Devices are the Verilog-A modules of zandla_model.va (build/model/zandla_model.osdi).
+* Every voltage is small-signal about the bias, so VGB and VDD are this model's ground.
+* The lines and the choke are the design's values, kept here on purpose: a slip in
+* spice/lines.spice then shows up as a gain difference against the transistors. The
+* fitted parameters (cell_*, term_*, pad_capacitance) come from the model bench.
+
+.subckt zandla_model rfin rfout
+.param section = 1.9n
+.param end_section = {0.85*section}
+
+* gate line
+Ngate1 rfin g1 line inductance={section/2}
+Ngate2 g1 g2 line inductance={section}
+Ngate3 g2 g3 line inductance={section}
+Ngate4 g3 gend line inductance={end_section}
+
+* gain cells
+Ncell1 g1 d1 cell
+Ncell2 g2 d2 cell
+Ncell3 g3 d3 cell
+
+* drain line and its padding
+Ndrain1 dend d1 line inductance={end_section}
+Ndrain2 d1 d2 line inductance={section}
+Ndrain3 d2 d3 line inductance={section}
+Ndrain4 d3 rfout line inductance={section/2}
+Cpad1 d1 0 {pad_capacitance}
+Cpad2 d2 0 {pad_capacitance}
+Cpad3 d3 0 {pad_capacitance}
+
+* choke and terminations
+Nchoke dend 0 choke
+Nterm_gate gend 0 term_gate
+Nterm_drain dend 0 term_drain
+
+.model line zandla_line_section quality=10 quality_frequency=5g
+.model choke zandla_choke inductance=1u series_resistance=1 quality=10 quality_frequency=5g
+.model cell zandla_cell gm={cell_gm} gm3={cell_gm3}
++ gate_capacitance={cell_gate_capacitance} channel_capacitance={cell_channel_capacitance}
++ channel_resistance={cell_channel_resistance} zero_time={cell_zero_time} pole_time={cell_pole_time}
++ drain_conductance={cell_drain_conductance} drain_capacitance={cell_drain_capacitance}
++ drain_resistance={cell_drain_resistance} feedback_capacitance={cell_feedback_capacitance}
++ gamma={cell_gamma}
+.model term_gate zandla_termination conductance={term_g_conductance} capacitance={term_g_capacitance}
+.model term_drain zandla_termination conductance={term_d_conductance} capacitance={term_d_capacitance}
+.ends zandla_model

@@ -1,0 +1,107 @@
+// zandla behavioural model: gain cell, line section, choke and termination
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+// Gain cell
+// The channel's voltage v, on the channel capacitance behind the channel
+// resistance, sets the drain current i = gm v + gm3 v^3. It reaches the drain
+// through a right-half-plane zero and a pole, which stand for the channel's
+// delay and the cascode node. All voltages are small-signal, about the bias.
+module zandla_cell(g, d);
+    inout g, d;
+    electrical g, d, x, y, q;
+
+    parameter real gm = 45m from (0:inf);
+    parameter real gm3 = 0;
+    parameter real gate_capacitance = 350f from [0:inf);
+    parameter real channel_capacitance = 250f from (0:inf);
+    parameter real channel_resistance = 40 from (0:inf);
+    parameter real zero_time = 0 from [0:inf);
+    parameter real pole_time = 0 from [0:inf);
+    parameter real drain_conductance = 0 from [0:inf);
+    parameter real drain_capacitance = 250f from (0:inf);
+    parameter real drain_resistance = 1 from (0:inf);
+    parameter real feedback_capacitance = 0 from [0:inf);
+    parameter real gamma = 1 from [0:inf);
+
+    real v, current;
+
+    analog begin
+        // gate
+        I(g) <+ ddt(gate_capacitance * V(g));
+        I(g, x) <+ V(g, x) / channel_resistance;
+        I(x) <+ ddt(channel_capacitance * V(x));
+        I(g, d) <+ ddt(feedback_capacitance * V(g, d));
+
+        // drain current, into the drain as in an NMOS; q carries it as 1 V per A
+        v = V(x);
+        current = gm * v + gm3 * v * v * v;
+        I(q) <+ V(q) + ddt(pole_time * V(q)) - current + ddt(zero_time * current);
+        I(d) <+ V(q);
+
+        // drain
+        I(d) <+ drain_conductance * V(d);
+        I(d, y) <+ V(d, y) / drain_resistance;
+        I(y) <+ ddt(drain_capacitance * V(y));
+
+        // channel noise
+        I(d) <+ white_noise(4 * `P_K * $temperature * gamma * gm, "drain");
+    end
+endmodule
+
+// Line section: inductor with the series resistance for its quality factor
+module zandla_line_section(a, b);
+    inout a, b;
+    electrical a, b;
+    branch (a, b) coil;
+
+    (*type="instance"*) parameter real inductance = 1.9n from (0:inf);
+    parameter real quality = 10 from (0:inf);
+    parameter real quality_frequency = 5G from (0:inf);
+
+    real resistance;
+
+    analog begin
+        resistance = `M_TWO_PI * quality_frequency * inductance / quality;
+        V(coil) <+ resistance * I(coil) + ddt(inductance * I(coil));
+        V(coil) <+ white_noise(4 * `P_K * $temperature * resistance, "series");
+    end
+endmodule
+
+// Drain choke: series resistance, and a parallel one for its quality factor
+module zandla_choke(a, b);
+    inout a, b;
+    electrical a, b, m;
+    branch (a, m) coil;
+
+    parameter real inductance = 1u from (0:inf);
+    parameter real series_resistance = 1 from (0:inf);
+    parameter real quality = 10 from (0:inf);
+    parameter real quality_frequency = 5G from (0:inf);
+
+    real parallel_resistance;
+
+    analog begin
+        parallel_resistance = quality * `M_TWO_PI * quality_frequency * inductance;
+        V(coil) <+ ddt(inductance * I(coil));
+        I(m, b) <+ V(m, b) / series_resistance;
+        I(a, b) <+ V(a, b) / parallel_resistance;
+        I(m, b) <+ white_noise(4 * `P_K * $temperature / series_resistance, "series");
+        I(a, b) <+ white_noise(4 * `P_K * $temperature / parallel_resistance, "parallel");
+    end
+endmodule
+
+// Line termination at its trimmed code, to its AC return
+module zandla_termination(t, r);
+    inout t, r;
+    electrical t, r;
+
+    parameter real conductance = 20m from (0:inf);
+    parameter real capacitance = 0 from [0:inf);
+
+    analog begin
+        I(t, r) <+ conductance * V(t, r) + ddt(capacitance * V(t, r));
+        I(t, r) <+ white_noise(4 * `P_K * $temperature * conductance, "thermal");
+    end
+endmodule

@@ -117,16 +117,21 @@ RR and RT carry the replica current, so their sources must be stiff: every 1 mV 
 
 ## Running it
 
-The project needs, on PATH: ngspice 45 with d_cosim, xschem, Magic, KLayout, netgen, Verilator, Icarus Verilog, GNU make, a C++ compiler and Python 3.10 or newer, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off tool that judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, a clean run ends SIGNOFF OPEN.
+The project needs, on PATH: ngspice 45 with d_cosim, xschem, Magic, KLayout, netgen, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD, GNU make, a C++ compiler and Python 3.10 or newer, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow). It also needs `signoff`, the sign-off tool that judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, a clean run ends SIGNOFF OPEN.
 
-On a fresh machine these two commands do all set-up (a Python venv under build/, the xschem netlists, the layouts of the drawn leaves and the Verilator library):
+On a fresh machine these two commands do all set-up (a Python venv under build/ with cocotb, the xschem netlists, the layouts of the drawn leaves, the Verilator library and the behavioural model):
 
     make signoff    # the main job: every configuration in signoff/, at every corner
-    make test       # the pytest suite, the logic test in Icarus and term_gate's KLayout LVS
-
-`make crossings` runs each block's shortest bench at the crossings beyond the corners and writes doc/crossings.md; it is not part of CI.
+    make test       # the pytest suite, the logic test and the cocotb bench in Icarus, and term_gate's KLayout LVS
 
 `signoff sim signoff/zandla.toml rf --corner tt` runs one bench at one corner while designing. `.ci/run` is what CI runs: it installs what is missing, then both commands.
+
+Outside CI:
+
+    make crossings      # each block's shortest bench beyond the corners, into doc/crossings.md
+    make iip3-record    # two tones through the transistor netlist at tt (about 10 CPU minutes)
+    make flow           # TERM_CAL through the OpenROAD flow on its own; make flow-picture draws it
+    build/venv/bin/python tools/datasheet.py "RUN"   # doc/datasheet.md's table and curves, after make signoff
 
 ## Repository
 
@@ -135,11 +140,13 @@ On a fresh machine these two commands do all set-up (a Python venv under build/,
 | cells | xschem leaves: da_cell, term_gate, term_drain, bias, dac6, cmp_sa, cal_mux, decap |
 | layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators with their shared drawing procedures, the GDS marker step, term_gate's netlist with its isolbox, and the reader of KLayout's LVS report |
 | spice | hand-written levels above the leaves: lines, da_core, zandla, the co-simulated logic's bridges |
-| rtl, tb | TERM_CAL in SystemVerilog, its d_cosim wrapper, and its Icarus test |
-| benches | rf and search (command benches), startup, bias, trim, cell_gm and term_span (decks) |
-| python/zandla_rf | S-parameters, K, bandwidth, ripple, noise figure and the trim search from ngspice output |
+| rtl, tb | TERM_CAL in SystemVerilog, its d_cosim wrapper, its Icarus test and its cocotb bench (tb/cocotb) |
+| flow | TERM_CAL's OpenROAD flow configuration, constraints, timing script and sign-off bench script |
+| model | the behavioural model in Verilog-A, its wiring, and the IIP3 record's configuration |
+| benches | rf, search, model, logic and the IIP3 record (command benches), startup, bias, trim, cell_gm and term_span (decks) |
+| python/zandla_rf | S-parameters, K, bandwidth, ripple, noise figure, the trim search, two-tone intercepts and the model's fit from ngspice output |
 | tests | pytest suite; inputs written here are in tests/cases, planted faults in tests/faults |
 | crossings | configurations of the crossings that `make crossings` runs |
-| doc | design review, design failures, crossings, layout pictures |
+| doc | datasheet, design review, design failures, crossings, behavioural model, curves and layout pictures |
 | signoff | the two configurations, the locked limits and the pending list |
-| tools | generators: the xschem schematics of dac6, cmp_sa and cal_mux, the layout pictures, the crossings report and the results table above |
+| tools | generators: the xschem schematics of dac6, cmp_sa and cal_mux, the layout pictures, the crossings report, the results table above and the datasheet's table and curves |

@@ -91,3 +91,15 @@ Fix: node A's stripes are contacted only near the other device's stripes, and th
 ## Operating point of the extracted core
 The whole IP's operating point failed with Sparse 1.3 on the extracted core (timestep too small at the isolbox's diodes, then source stepping), and with KLU in 5 of 10 mismatch samples on the schematic. Nodes that extraction leaves with capacitors only (resistor bodies) make the matrix singular at DC unless they are tied off.
 Fix: every transient that trims starts from a supply ramp from zero, where the operating point is trivial, and runs on KLU. The search bench runs on KLU, and extracted netlists tie capacitor-only nodes to ground through 1e15 ohm.
+
+## Model band edge
+A model cell of a gate capacitance and a transconductance with one pole, fitted near 2 GHz, did not follow the transistors toward the band edge. The cell's transconductance loses phase well before it loses magnitude, and the drain line adds those phases.
+Fix: the gate holds a channel branch (a capacitance behind the channel resistance) beside its capacitance to ground, the transfer has a zero and a pole, and all are fitted from 0.25 to 12 GHz. The band edge is now 0.13 to 0.34 GHz below the transistors' at the four corners (model bench).
+
+## Two-tone levels of the IIP3 record
+With tones from -26 to -16 dBm the transistor netlist's third-order products rose 2.53 dB per dB, so the fit gave no intercept. The fifth-order term already cancels part of the cubic one at those levels.
+Fix: the record's tones are -36, -31 and -26 dBm, where the products rise 2.91 dB per dB (`make iip3-record`, tt).
+
+## DC sweep for the cubic term
+The cell's DC transfer was first swept at reltol 1e-7 for a clean third derivative, and ngspice fell into gmin stepping on the way.
+Fix: the sweep runs at reltol 1e-4 in 1 mV steps, and the cubic comes from a degree-5 fit over VGB +- 60 mV, which smooths the sweep's residue.
