@@ -15,7 +15,6 @@ from zandla_rf import (
     available_dbm,
     bandwidth_3db,
     cell_parameters,
-    cubic_coefficient,
     noise_figure_db,
     noise_gamma,
     power_dbm,
@@ -25,6 +24,7 @@ from zandla_rf import (
     read_table,
     sar_code,
     shunt_parameters,
+    taylor_terms,
     tone_amplitudes,
     two_tone_intercept,
     value_at,
@@ -37,6 +37,7 @@ OSDI = ROOT / "build/model/zandla_model.osdi"
 # cell sweeps
 GATE_SPAN = 0.06
 GATE_STEP = 1e-3
+TERMINATION_SPAN = 0.06
 CELL_FREQUENCIES = "lin 48 0.25g 12g"
 
 # two tones 20 MHz apart, read over a window of 100 ns after the lines and choke settle
@@ -85,8 +86,9 @@ op
 let vgb_v = v(vgb)
 let vdd_v = v(vdd)
 let drain_v = v(xamp.d2)
+let dend_v = v(xamp.dend)
 let cells_a = i(l.xamp.xch.l1)
-print vgb_v vdd_v drain_v cells_a
+print vgb_v vdd_v drain_v dend_v cells_a
 ac lin 20 100meg 2g
 let yg = i(l.xamp.xgl.x4.l1)/(v(xamp.gend)-v(vgb))
 let id = i(l.xamp.xch.l1)+(v(vdd)-v(xamp.dend))/{choke_parallel:.6g}-i(l.xamp.xdl.x1.l1)
@@ -118,14 +120,53 @@ def searched_codes(env, folder):
 
 def terminations_at(env, folder, controls):
     log = ngspice(BENCH, termination_deck(env, controls["g"], controls["d"]), folder, "terminations")
-    bias = values(BENCH, log, ["vgb_v", "vdd_v", "drain_v", "cells_a"])
+    bias = values(BENCH, log, ["vgb_v", "vdd_v", "drain_v", "dend_v", "cells_a"])
     frequency, (gate, drain) = complex_columns(folder / "terminations.txt", ["yg", "yd"])
     terminations = {}
     for side, admittance in (("g", gate), ("d", drain)):
         conductance, capacitance = shunt_parameters(frequency, admittance)
         terminations[f"term_{side}_conductance"] = conductance
         terminations[f"term_{side}_capacitance"] = capacitance
-    return bias, terminations
+
+    # cubic terms from each termination's own DC transfer about its line end
+    ngspice(BENCH, termination_dc_deck(env, bias, controls), folder, "termination_dc")
+    figures = {}
+    for side, centre in (("g", bias["vgb_v"]), ("d", bias["dend_v"])):
+        sweep = read_raw(folder / f"term_{side}_dc.raw")
+        linear, terminations[f"term_{side}_quadratic"], terminations[f"term_{side}_cubic"] = taylor_terms(
+            sweep["v(v-sweep)"], -sweep[f"i(vend{side})"], centre, TERMINATION_SPAN)
+        figures[f"term_{side}_dc_ms"] = 1e3 * linear
+    return bias, terminations, figures
+
+
+def termination_dc_deck(env, bias, controls):
+    vgb, vdd, dend = bias["vgb_v"], bias["vdd_v"], bias["dend_v"]
+    return f"""* zandla model bench: each termination's DC transfer at its searched code
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd:.6f}
+Vvgb vgb 0 {vgb:.6f}
+Vctlg ctlg 0 {controls["g"]:.6f}
+Vctld ctld 0 {controls["d"]:.6f}
+Vendg gend 0 {vgb:.6f}
+Vendd dend 0 {dend:.6f}
+
+* replicas idle
+Xg gend vgb ctlg vgb vgb vgb vdd 0 term_gate
+Xd dend vdd ctld vdd vdd 0 term_drain
+
+.control
+set num_threads=1
+set filetype=ascii
+dc Vendg {vgb - 2 * TERMINATION_SPAN:.6f} {vgb + 2 * TERMINATION_SPAN:.6f} {GATE_STEP}
+write term_g_dc.raw i(vendg)
+dc Vendd {dend - 2 * TERMINATION_SPAN:.6f} {dend + 2 * TERMINATION_SPAN:.6f} {GATE_STEP}
+write term_d_dc.raw i(vendd)
+.endc
+.end
+"""
 
 
 # one gain cell at the amplifier's bias, and the drain line's padding capacitor
@@ -212,7 +253,7 @@ def fit_cell(env, folder, bias):
     cell["gamma"] = noise_gamma(drain_noise, cell["gm"], kelvin)
 
     sweep = read_raw(folder / "cell_dc.raw")
-    gm_dc, cell["gm3"] = cubic_coefficient(sweep["v(v-sweep)"], -sweep["i(vd)"], bias["vgb_v"], GATE_SPAN)
+    gm_dc, cell["gm2"], cell["gm3"] = taylor_terms(sweep["v(v-sweep)"], -sweep["i(vd)"], bias["vgb_v"], GATE_SPAN)
     return cell, pad_capacitance, {"cell_ma": 1e3 * cell_current, "gm_dc_ms": 1e3 * gm_dc}
 
 
@@ -366,7 +407,7 @@ def main():
 
     # block sweeps and the fit
     codes, controls = searched_codes(env, folder)
-    bias, terminations = terminations_at(env, folder, controls)
+    bias, terminations, termination_figures = terminations_at(env, folder, controls)
     cell, pad_capacitance, cell_figures = fit_cell(env, folder, bias)
     parameters = {f"cell_{name}": value for name, value in cell.items()}
     parameters.update(terminations)
@@ -404,6 +445,7 @@ def main():
         "vgb_v": bias["vgb_v"],
         **cell_figures,
         "gm_ms": 1e3 * cell["gm"],
+        "gm2_a_v2": cell["gm2"],
         "gm3_a_v3": cell["gm3"],
         "zero_ps": 1e12 * cell["zero_time"],
         "pole_ps": 1e12 * cell["pole_time"],
@@ -419,6 +461,11 @@ def main():
         "term_d_ohm": 1 / terminations["term_d_conductance"],
         "term_g_ff": 1e15 * terminations["term_g_capacitance"],
         "term_d_ff": 1e15 * terminations["term_d_capacitance"],
+        "term_g_quadratic_a_v2": terminations["term_g_quadratic"],
+        "term_d_quadratic_a_v2": terminations["term_d_quadratic"],
+        "term_g_cubic_a_v3": terminations["term_g_cubic"],
+        "term_d_cubic_a_v3": terminations["term_d_cubic"],
+        **termination_figures,
         "pad_ff": 1e15 * pad_capacitance,
     }
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -37,12 +37,16 @@ Nterm_drain dend 0 term_drain
 
 .model line zandla_line_section quality=10 quality_frequency=5g
 .model choke zandla_choke inductance=1u series_resistance=1 quality=10 quality_frequency=5g
-.model cell zandla_cell gm={cell_gm} gm3={cell_gm3}
+.model cell zandla_cell gm={cell_gm} gm2={cell_gm2} gm3={cell_gm3}
 + gate_capacitance={cell_gate_capacitance} channel_capacitance={cell_channel_capacitance}
 + channel_resistance={cell_channel_resistance} zero_time={cell_zero_time} pole_time={cell_pole_time}
 + drain_conductance={cell_drain_conductance} drain_capacitance={cell_drain_capacitance}
 + drain_resistance={cell_drain_resistance} feedback_capacitance={cell_feedback_capacitance}
 + gamma={cell_gamma}
-.model term_gate zandla_termination conductance={term_g_conductance} capacitance={term_g_capacitance}
-.model term_drain zandla_termination conductance={term_d_conductance} capacitance={term_d_capacitance}
+.model term_gate zandla_termination conductance={term_g_conductance}
++ quadratic={term_g_quadratic} cubic={term_g_cubic}
++ capacitance={term_g_capacitance}
+.model term_drain zandla_termination conductance={term_d_conductance}
++ quadratic={term_d_quadratic} cubic={term_d_cubic}
++ capacitance={term_d_capacitance}
 .ends zandla_model

@@ -5,7 +5,7 @@
 
 // Gain cell
 // The channel's voltage v, on the channel capacitance behind the channel
-// resistance, sets the drain current i = gm v + gm3 v^3. It reaches the drain
+// resistance, sets the drain current i = gm v + gm2 v^2 + gm3 v^3. It reaches the drain
 // through a right-half-plane zero and a pole, which stand for the channel's
 // delay and the cascode node. All voltages are small-signal, about the bias.
 module zandla_cell(g, d);
@@ -13,6 +13,7 @@ module zandla_cell(g, d);
     electrical g, d, x, y, q;
 
     parameter real gm = 45m from (0:inf);
+    parameter real gm2 = 0;
     parameter real gm3 = 0;
     parameter real gate_capacitance = 350f from [0:inf);
     parameter real channel_capacitance = 250f from (0:inf);
@@ -36,7 +37,7 @@ module zandla_cell(g, d);
 
         // drain current, into the drain as in an NMOS; q carries it as 1 V per A
         v = V(x);
-        current = gm * v + gm3 * v * v * v;
+        current = gm * v + gm2 * v * v + gm3 * v * v * v;
         I(q) <+ V(q) + ddt(pole_time * V(q)) - current + ddt(zero_time * current);
         I(d) <+ V(q);
 
@@ -92,16 +93,22 @@ module zandla_choke(a, b);
     end
 endmodule
 
-// Line termination at its trimmed code, to its AC return
+// Line termination at its trimmed code, to its AC return. The triode units
+// give its current square and cubic terms.
 module zandla_termination(t, r);
     inout t, r;
     electrical t, r;
 
     parameter real conductance = 20m from (0:inf);
+    parameter real quadratic = 0;
+    parameter real cubic = 0;
     parameter real capacitance = 0 from [0:inf);
 
+    real v;
+
     analog begin
-        I(t, r) <+ conductance * V(t, r) + ddt(capacitance * V(t, r));
+        v = V(t, r);
+        I(t, r) <+ conductance * v + quadratic * v * v + cubic * v * v * v + ddt(capacitance * v);
         I(t, r) <+ white_noise(4 * `P_K * $temperature * conductance, "thermal");
     end
 endmodule

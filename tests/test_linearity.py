@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zandla_rf import available_dbm, cubic_coefficient, power_dbm, tone_amplitudes, two_tone_intercept
+from zandla_rf import available_dbm, power_dbm, taylor_terms, tone_amplitudes, two_tone_intercept
 
 TONES = (1.99e9, 2.01e9)
 PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
@@ -16,25 +16,28 @@ def uneven_time(stop, step=1e-12, seed=3):
     return time[time <= stop]
 
 
-# cubic coefficient
+# Taylor terms
 
 VOLTAGE = np.linspace(0.35, 0.65, 301)
 
 
-def drain_current(voltage, center=0.5, gm=0.044, gm3=0.35):
+def drain_current(voltage, center=0.5, gm=0.044, gm2=0.2, gm3=0.35):
     v = voltage - center
-    return 3.5e-3 + gm * v + 0.2 * v ** 2 + gm3 * v ** 3 + 2.0 * v ** 4 - 5.0 * v ** 5
+    return 3.5e-3 + gm * v + gm2 * v ** 2 + gm3 * v ** 3 + 2.0 * v ** 4 - 5.0 * v ** 5
 
 
-def test_cubic_known_answer():
-    gm, gm3 = cubic_coefficient(VOLTAGE, drain_current(VOLTAGE), 0.5, 0.06)
+def test_taylor_known_answer():
+    gm, gm2, gm3 = taylor_terms(VOLTAGE, drain_current(VOLTAGE), 0.5, 0.06)
     assert gm == pytest.approx(0.044, rel=1e-6)
+    assert gm2 == pytest.approx(0.2, rel=1e-4)
     assert gm3 == pytest.approx(0.35, rel=1e-4)
 
 
-def test_cubic_sign_and_centre():
-    gm, gm3 = cubic_coefficient(VOLTAGE, drain_current(VOLTAGE, center=0.48, gm3=-0.7), 0.48, 0.06)
+def test_taylor_sign_and_centre():
+    current = drain_current(VOLTAGE, center=0.48, gm2=-0.1, gm3=-0.7)
+    gm, gm2, gm3 = taylor_terms(VOLTAGE, current, 0.48, 0.06)
     assert gm == pytest.approx(0.044, rel=1e-6)
+    assert gm2 == pytest.approx(-0.1, rel=1e-4)
     assert gm3 == pytest.approx(-0.7, rel=1e-4)
 
 
@@ -44,9 +47,9 @@ def test_cubic_sign_and_centre():
     (VOLTAGE, np.where(VOLTAGE > 0.52, np.nan, drain_current(VOLTAGE)), 0.06),
     (VOLTAGE[::40], drain_current(VOLTAGE[::40]), 0.06),
 ])
-def test_cubic_bad_sweep_fails(voltage, current, span):
+def test_taylor_bad_sweep_fails(voltage, current, span):
     with pytest.raises(ValueError):
-        cubic_coefficient(voltage, current, 0.5, span)
+        taylor_terms(voltage, current, 0.5, span)
 
 
 # tone amplitudes

@@ -10,7 +10,7 @@ from .figures import (
     stability,
     value_at,
 )
-from .linearity import available_dbm, cubic_coefficient, power_dbm, tone_amplitudes, two_tone_intercept
+from .linearity import available_dbm, power_dbm, taylor_terms, tone_amplitudes, two_tone_intercept
 from .model_fit import cell_parameters, cell_y, noise_gamma, shunt_parameters, y_matrix
 from .noise import noise_figure_db, noise_shares, read_noise_contributions, read_noise_raw
 from .raw import read_raw, read_raw_table
@@ -26,7 +26,6 @@ __all__ = [
     "cell_parameters",
     "cell_y",
     "crossing",
-    "cubic_coefficient",
     "largest",
     "least_k",
     "noise_figure_db",
@@ -45,6 +44,7 @@ __all__ = [
     "sar_code",
     "shunt_parameters",
     "stability",
+    "taylor_terms",
     "tone_amplitudes",
     "two_tone_intercept",
     "value_at",

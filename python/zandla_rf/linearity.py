@@ -1,4 +1,4 @@
-"""Cubic transconductance and two-tone intercept."""
+"""Weakly nonlinear transfer and two-tone intercept."""
 
 import numpy as np
 
@@ -8,19 +8,13 @@ from .samples import paired
 COHERENCE = 1e-6
 
 
-def cubic_coefficient(voltage, current, center, span, degree=5):
-    """First and third Taylor coefficients of current(voltage) about center.
+def taylor_terms(voltage, current, center, span, degree=5):
+    """First, second and third Taylor coefficients of current(voltage) about center.
 
     A polynomial of the given degree is fitted over center +- span, so that
-    i = i0 + gm v + g2 v^2 + gm3 v^3 + ... with v = voltage - center. The
-    result is (gm, gm3), with gm3 the third derivative over 6.
+    i = i0 + g1 v + g2 v^2 + g3 v^3 + ... with v = voltage - center.
     """
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if voltage.ndim != 1 or voltage.shape != current.shape:
-        raise ValueError(f"voltage {voltage.shape} and current {current.shape} do not pair up")
-    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
-        raise ValueError("a voltage or current is not finite")
+    voltage, current = paired(voltage, current, "voltage", "current")
     if not span > 0 or degree < 3:
         raise ValueError(f"need a positive span and a degree of 3 or more, got {span} and {degree}")
     if voltage.min() > center - span * (1 - 1e-9) or voltage.max() < center + span * (1 - 1e-9):
@@ -34,7 +28,7 @@ def cubic_coefficient(voltage, current, center, span, degree=5):
     # fit on v / span so the normal equations stay well scaled
     scaled = (voltage[inside] - center) / span
     coefficients = np.polynomial.polynomial.polyfit(scaled, current[inside], degree)
-    return coefficients[1] / span, coefficients[3] / span ** 3
+    return tuple(float(coefficients[order] / span ** order) for order in (1, 2, 3))
 
 
 def tone_amplitudes(time, signal, frequencies, start, window):
