@@ -102,10 +102,10 @@ def record_lines():
     if not RECORD.is_file():
         fail(f"{RECORD.relative_to(ROOT)} is missing: run make iip3-record")
     record = dict(line.split(" = ", 1) for line in RECORD.read_text().splitlines() if " = " in line)
-    for key in ("iip3_2g_dbm", "im3_slope", "corner", "commit", "date", "command"):
+    for key in ("iip3_2g_dbm", "im3_slope", "corner", "commit", "date"):
         if key not in record:
             fail(f"the IIP3 record gives no {key}")
-    return ["", f"IIP3 of the transistor netlist at {record['corner']} (`{record['command']}` on commit "
+    return ["", f"IIP3 of the transistor netlist at {record['corner']} (`make iip3-record` on commit "
             f"{record['commit']}, {record['date']}): {float(record['iip3_2g_dbm']):+.2f} dBm, products rising "
             f"{float(record['im3_slope']):.2f} dB per dB."]
 
@@ -125,11 +125,11 @@ def s_parameter_plot(spec_dir, png):
     figure, axes = plt.subplots(1, 3, figsize=(9, 2.8), sharex=True)
     for corner in CORNERS:
         network = read_s_network(spec_dir / "rf" / corner / "port1.txt", spec_dir / "rf" / corner / "port2.txt")
-        shown = network.f <= 12e9
+        shown = (network.f >= 1e8) & (network.f <= 12e9)
         for axis, (i, j) in zip(axes, [(1, 0), (0, 0), (1, 1)]):
             axis.plot(network.f[shown] / 1e9, 20 * np.log10(np.abs(network.s[shown, i, j])), label=corner)
     reset = read_s_network(spec_dir / "rf/tt/reset_port1.txt", spec_dir / "rf/tt/reset_port2.txt")
-    shown = reset.f <= 12e9
+    shown = (reset.f >= 1e8) & (reset.f <= 12e9)
     axes[0].plot(reset.f[shown] / 1e9, 20 * np.log10(np.abs(reset.s[shown, 1, 0])), "k:", label="tt, reset codes")
     for axis, title in zip(axes, ["S21", "S11", "S22"]):
         axis.set_title(title)

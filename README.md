@@ -24,7 +24,7 @@ Each termination is 16 rppd units in parallel with 16 triode units (an NMOS in i
 The binding rows are judged on the extracted core with the lines, at the corners of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models). The crossings beyond them (fast and hot at both supplies, each process against the opposite passives) are in doc/crossings.md.
 
 <!-- results: written by tools/results_table.py -->
-From the clean-clone CI run of commit 9ccf070 (2026-12-23). The drawn leaves are their extraction, every other block its schematic.
+From make signoff on commit b5acf63 (2026-12-23). The drawn leaves are their extraction, every other block its schematic.
 
 | row | what | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
@@ -34,17 +34,17 @@ From the clean-clone CI run of commit 9ccf070 (2026-12-23). The drawn leaves are
 | noise_figure | noise figure at 3 GHz, from .noise | at most 5.5 dB | 3.272 | 3.7818 | ss_hot | met on the schematic |
 | ripple | half the peak-to-peak S21 from 0.1 to 6 GHz, after calibration | at most 0.75 dB | 0.4138 | 0.43776 | ss_hot | met on the schematic |
 | ripple_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0.75 dB |  | 0.45783 | tt sample 10 | met on the schematic |
-| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm |  |  |  | not measured |
+| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm | 0.6803 | -0.64817 | ss_cold | met on the schematic |
 | power | supply power after the trim has finished | at most 16 mW | 13.95 | 13.948 | tt | met on the schematic |
 | stability | least Rollett stability factor K from 1 MHz to 20 GHz | at least 1 | 4.713 | 4.6683 | ff_cold | met on the schematic |
 | bias_loop | phase margin of the bias mirror's follower loop | at least 45 deg | 106.9 | 91.261 | ff_cold | met on the schematic |
 | function_typ | 2 GHz tone gain after the trim logic has finished, from reset | at least 7 dB | 9.783 | 9.7826 | tt | met on the schematic |
 | function | the same at every corner | at least 7 dB | 9.783 | 9.1835 | ss_hot | met on the schematic |
-| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB |  |  |  | not measured |
-| logic_bench | failed checks of the self-checking bench and the reset test | at most 0 |  |  |  | not measured |
-| flow_setup | worst setup slack over the slow and fast corners | at least 0 ns |  |  |  | not measured |
-| flow_hold | worst hold slack over the slow and fast corners | at least 0 ns |  |  |  | not measured |
-| flow_violations | routing and DRC violations left by the flow | at most 0 |  |  |  | not measured |
+| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB | 0.04663 | 0.096821 | ff_cold | met on the schematic |
+| logic_bench | failed checks of the self-checking bench and the reset test | at most 0 | 0 | 0 | tt | met |
+| flow_setup | worst setup slack over the slow and fast corners | at least 0 ns | 13.65 | 13.646 | tt | met |
+| flow_hold | worst hold slack over the slow and fast corners | at least 0 ns | 0.0917 | 0.0917 | tt | met |
+| flow_violations | routing and DRC violations left by the flow | at most 0 | 0 | 0 | tt | met |
 | output_match | worst S22 from 0.1 to 6 GHz | at most -10 dB | -16.59 | -16.258 | ff_cold | met on the schematic (stretch) |
 | bandwidth_stretch | 3-dB bandwidth | at least 10 GHz | 8.939 | 8.7594 | ss_hot | missed on the schematic (stretch) |
 | term_gate_error | TERM_G's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | 0.9425 | -2.0585 | ss_hot | met on the schematic |
@@ -82,16 +82,20 @@ The drawn leaves alone (signoff/zandla_core.toml, extracted):
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| bias | 6 | 14 to 19 |
-| rf | 14 | 392 to 463 |
-| search | 34 | 33 to 56 |
-| startup | 4 | 454 to 567 |
-| trim | 4 | 169 to 186 |
+| bias | 6 | 16 to 21 |
+| logic | 1 | 1 to 1 |
+| model | 4 | 80 to 115 |
+| rf | 14 | 489 to 604 |
+| search | 34 | 31 to 58 |
+| startup | 4 | 467 to 520 |
+| trim | 4 | 166 to 180 |
 <!-- end of results -->
 
-Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, and every other block from its schematic; signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. Rows marked not measured belong to parts not built yet: the behavioural model (IIP3, model agreement), the logic bench and the flow. They stand in signoff/pending with the datasheet and the two planted faults still to come. term_gate's LVS is open there too: signoff stops at its isolbox, and `make lvs-term-gate` runs the kit's KLayout deck on it instead. The stretch bandwidth of 10 GHz is missed. The rows after bandwidth_stretch are the project's own: each termination's error after the trim and after a search by operating points, VGB during start-up, the mirror and VGBS, and the settling and decisions of the comparator and DACs.
+Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, and every other block from its schematic. signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. IIP3 and model agreement come from the behavioural model fitted at each corner (doc/model.md), and the logic and flow rows from TERM_CAL's cocotb bench and its OpenROAD flow. The stretch bandwidth of 10 GHz is missed. The rows after bandwidth_stretch are the project's own: each termination's error after the trim and after a search by operating points, VGB during start-up, the mirror and VGBS, and the settling and decisions of the comparator and DACs. In that run signoff/zandla.toml ended SIGNOFF PASS, with its three planted faults caught. signoff/zandla_core.toml ended SIGNOFF OPEN on term_gate's LVS alone: signoff stops at its isolbox, and `make lvs-term-gate` runs the kit's KLayout deck on it instead (signoff/pending).
 
-That CI run took 28 minutes of wall time on 8 cores, from the clone to the last verdict. The rf and startup benches, each a trim transient of the whole IP from a supply ramp, take most of it.
+That `make signoff` took 34 minutes of wall time on 8 cores, from 22:14 to 22:48 UTC, with `make iip3-record` running beside it for its first 11 minutes. The rf and startup benches, each a trim transient of the whole IP from a supply ramp, take most of it.
+
+The datasheet (doc/datasheet.md) gives the figures a designer needs to place zandla, with its curves.
 
 ## Ports
 

@@ -8,7 +8,7 @@ The input wave runs down a gate line of lumped inductors and dies in TERM_G at i
 
 Each termination is 16 rppd units in parallel with 16 triode units, whose gate voltage sets the conductance. A six-bit DAC drives each gate (DAC_G from VGB + 0.05 (VDD - VGB) up to VDD, DAC_D from 0.35 VDD up to VDD). A four-unit replica of each termination, biased at its line end's potential, carries a current from the user's reference pins, and a StrongARM comparator compares its voltage with a reference. After reset TERM_CAL waits 128 clock cycles for VGB to settle, then runs a six-bit successive-approximation search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean of the two answers, so the comparator's offset cancels. DONE then rises and the codes stay until the next reset. Before the trim, reset leaves TERM_G at code 0 and TERM_D at code 63.
 
-The gain cells and both terminations with their replicas are drawn in Magic and signed off extracted (DRC, LVS and parasitics). The bias block, the DACs, the comparator and its multiplexer and the decoupling are schematics. TERM_CAL is synthesised, placed and routed by the stock OpenROAD flow at a 50 MHz clock (its picture is doc/term_cal_flow.png, its slack is in the README's results). The lines and the choke are lumped inductors (1.9 nH sections with Q = 10 at 5 GHz) and are not drawn.
+The gain cells and both terminations with their replicas are drawn in Magic and signed off extracted. signoff runs DRC and parasitic extraction on all three and LVS on the gain cell and TERM_D. It stops at TERM_G's isolbox, so the kit's KLayout LVS deck matches TERM_G instead (`make lvs-term-gate`). The bias block, the DACs, the comparator and its multiplexer and the decoupling are schematics. TERM_CAL is synthesised, placed and routed by the stock OpenROAD flow at a 50 MHz clock (its picture is doc/term_cal_flow.png, its slack is in the README's results). The lines and the choke are lumped inductors (1.9 nH sections with Q = 10 at 5 GHz) and are not drawn.
 
 ## Ports
 
@@ -41,11 +41,48 @@ The clock must run while the trim does, about 3.6 us from reset. It can stop onc
 ## Electrical characteristics
 
 <!-- electrical: written by tools/datasheet.py -->
+From make signoff on commit b5acf63 (2026-12-23), at the corners tt, ss_cold, ss_hot and ff_cold; min and max are over the four, typ is tt. Extracted: the whole IP with the drawn leaves from their extraction and every other block from its schematic. Model: the behavioural model fitted at each corner.
+
+| figure | min | typ | max | unit | netlist | bench figure |
+|---|---|---|---|---|---|---|
+| gain at 2 GHz | 9.21 | 9.81 | 10.69 | dB | extracted | rf.s21_2g_db |
+| gain ripple 0.1 to 6 GHz, trimmed | 0.37 | 0.41 | 0.44 | dB | extracted | rf.ripple_db |
+| gain ripple 0.1 to 6 GHz, at the reset codes | 0.50 | 0.95 | 1.39 | dB | extracted | rf.reset_ripple_db |
+| gain at 2 GHz, at the reset codes | 9.71 | 10.18 | 11.15 | dB | extracted | rf.reset_s21_2g_db |
+| 3-dB bandwidth | 8.76 | 8.94 | 9.07 | GHz | extracted | rf.bw3db_ghz |
+| S11, worst 0.1 to 6 GHz, trimmed | -15.3 | -14.8 | -14.8 | dB | extracted | rf.s11_max_db |
+| S11, worst 0.1 to 6 GHz, at the reset codes | -14.2 | -12.9 | -11.7 | dB | extracted | rf.reset_s11_max_db |
+| S22, worst 0.1 to 6 GHz, trimmed | -16.6 | -16.6 | -16.3 | dB | extracted | rf.s22_max_db |
+| noise figure at 3 GHz | 2.53 | 3.27 | 3.78 | dB | extracted | rf.nf_3g_db |
+| stability factor K, least 10 MHz to 20 GHz | 4.67 | 4.71 | 5.62 |  | extracted | rf.k_min |
+| TERM_G after the trim, against 50 ohm | -2.06 | 0.94 | 0.94 | % | extracted | rf.term_g_err_pct |
+| TERM_D after the trim, against 50 ohm | -0.55 | -0.55 | 0.10 | % | extracted | rf.term_d_err_pct |
+| TERM_G code after the trim | 13 | 20 | 46 |  | extracted | rf.code_g |
+| TERM_D code after the trim | 11 | 25 | 37 |  | extracted | rf.code_d |
+| trim time, reset released to DONE, 50 MHz clock | 3.63 | 3.63 | 3.63 | us | extracted | startup.done_us |
+| supply current | 11.31 | 11.66 | 11.94 | mA | extracted | rf.supply_ma |
+| of it through the choke | 10.21 | 10.28 | 10.28 | mA | extracted | rf.cells_ma |
+| supply power after the trim | 12.20 | 13.95 | 15.65 | mW | extracted | startup.power_mw |
+| cell current, each | 3.479 | 3.507 | 3.507 | mA | extracted | bias.cell_ma |
+| gm/ID of the input device | 11.9 | 12.5 | 14.1 | S/V | extracted | bias.gm_id |
+| IIP3 at 2 GHz, two tones | -0.65 | 0.68 | 1.24 | dBm | model | model.iip3_2g_dbm |
+| model S21 at 2 GHz against the transistors | 0.001 | 0.047 | 0.097 | dB | model | model.s21_err_db |
+
+IIP3 of the transistor netlist at tt (`make iip3-record` on commit b5acf63 with uncommitted changes, 2026-12-23): +0.56 dBm, products rising 2.91 dB per dB.
+
+Drawn leaves (make signoff on commit b5acf63 (2026-12-23)):
+
+| leaf | copies | area |
+|---|---|---|
+| da_cell | 3 | 3072 um2 |
+| term_gate | 1 | 4499 um2 |
+| term_drain | 1 | 4222 um2 |
+| total | | 17937 um2 |
 <!-- end of electrical -->
 
 Each cell draws its current through the choke and, for about 0.2 mA of the three cells' total, through TERM_D in parallel with it. The rest of the supply current feeds the bias block, the two DAC strings and the comparator path. TERM_CAL's own power is not in these figures, because the benches run its RTL as a digital model.
 
-The IIP3 from the model is 2.3 dB above the transistor record at tt. The model takes its cubic term from the cell's DC transfer at VGB, so any distortion that shows only at 2 GHz (the gate capacitance's or the cascode node's, for instance) is missing from it. We have not traced the difference further. Both sit far above the specification's -10 dBm.
+The IIP3 is set mostly by second-order interaction. TERM_G's triode units put difference- and sum-frequency voltages on the gate line, and the cells' square law mixes them back onto the tones. The behavioural model carries both square terms and agrees with the transistor record at tt (doc/model.md). Both sit far above the specification's -10 dBm.
 
 Touchstone files of the trimmed IP at each corner (bias tees of 1 nF included) are left by `make signoff` in build/signoff/zandla/spec/rf/CORNER/zandla_CORNER.s2p.
 

@@ -103,3 +103,8 @@ Fix: the record's tones are -36, -31 and -26 dBm, where the products rise 2.91 d
 ## DC sweep for the cubic term
 The cell's DC transfer was first swept at reltol 1e-7 for a clean third derivative, and ngspice fell into gmin stepping on the way.
 Fix: the sweep runs at reltol 1e-4 in 1 mV steps, and the cubic comes from a degree-5 fit over VGB +- 60 mV, which smooths the sweep's residue.
+
+## Model IIP3 above the transistors'
+With only the cells' cubic term the model's IIP3 at tt was +2.89 dBm, 2.3 dB above the transistor record's +0.56 dBm. One extracted cell alone followed its DC cubic at 2 GHz within 0.4 dB, and TERM_G alone gave third-order products only 5 dB under the cells'.
+Cause: the intercept is set by second-order interaction. TERM_G's square term puts difference- and sum-frequency voltages on the gate line, which the cells' square term mixes back onto the tones. The model had neither square term.
+Fix: the cell carries gm2 and each termination a square and a cubic term, all from DC sweeps. The model now reads +0.68 dBm at tt (model bench, `make signoff` on commit b5acf63).

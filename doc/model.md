@@ -31,14 +31,15 @@ The line sections are 1.9 nH with half sections at the ports and 0.85 of a secti
 
 `model` is a command bench in signoff/zandla.toml. At each corner it runs the trim searches by operating points as the search bench does, reads both terminations and the bias at those codes, sweeps each termination alone at its code, and simulates one extracted da_cell at that bias (gate at VGB, drain at the middle cell's DC level, cascode gate at VDD through 1 kohm) for its Y-parameters, noise and DC transfer. It then runs the model's S-parameters and noise, and a two-tone transient of the model with tones at 1.99 and 2.01 GHz, at four levels 40 to 25 dB below the intercept that the fitted cubic predicts. The intercept is that of the worse product, and the bench fails unless every product rises 3 +- 0.3 dB per dB. Last it runs the transistor netlist of the whole IP at the same codes, with the logic's outputs held, for S21 and the noise figure.
 
-It takes 70 to 100 CPU seconds a corner. The figures below come from `signoff sim signoff/zandla.toml model --corner CORNER` on commit 79d812a with the model's files added, with the drawn leaves extracted.
+It takes 80 to 115 CPU seconds a corner. The figures below come from `make signoff` on commit b5acf63, with the drawn leaves extracted.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21 at 2 GHz, model (dB) | 9.86 | 10.67 | 9.22 | 10.76 |
+| S21 at 2 GHz, model (dB) | 9.86 | 10.67 | 9.22 | 10.75 |
 | S21 at 2 GHz, transistors (dB) | 9.81 | 10.69 | 9.22 | 10.66 |
 | model.s21_err_db | 0.047 | 0.021 | 0.001 | 0.097 |
-| model.iip3_2g_dbm | 2.89 | 4.10 | 4.36 | 2.23 |
+| model.iip3_2g_dbm | 0.68 | -0.65 | 1.24 | 1.23 |
+| product slope (dB/dB) | 3.00 | 3.01 | 3.01 | 3.00 |
 | 3-dB band, model (GHz) | 8.71 | 8.64 | 8.63 | 8.73 |
 | 3-dB band, transistors (GHz) | 8.94 | 8.90 | 8.76 | 9.07 |
 | NF at 3 GHz, model (dB) | 3.36 | 2.60 | 3.88 | 2.70 |
@@ -50,6 +51,11 @@ The model's band edge is 0.13 to 0.34 GHz below the transistors'. At tt the two 
 
 `make iip3-record` runs two tones at 2.00 and 2.04 GHz through the transistor netlist of the whole IP at typical, with the searched codes held, and writes the intercept to build/model/iip3_record.txt. It takes about 10 CPU minutes, which is too long for CI. The tones are -36, -31 and -26 dBm each, because from -26 dBm up the products rise only 2.5 dB per dB as the fifth-order term starts to cancel the cubic one.
 
-RECORD_TABLE
+| figure | transistors | model |
+|---|---|---|
+| IIP3 at 2 GHz, tt (dBm) | 0.56 | 0.68 |
+| product slope (dB/dB) | 2.91 | 3.00 |
+
+The record was run on commit b5acf63 beside that `make signoff`, with only doc/ and tools/ changed in the working tree, and took 685 CPU seconds. Its intercept is the mean over the three levels, which read +0.32, +0.53 and +0.81 dBm from the lowest up.
 
 Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +3.1 dBm with the terminations linear, +2.4 dBm without the cells' square term, +2.5 dBm without the terminations' square terms, and +0.7 dBm with all of them (the model bench's tone deck rerun with those parameters at zero). A model with the cells' cubic term alone read 2.3 dB above the transistors. The single cell on its own follows its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
