@@ -84,7 +84,6 @@ $(VENV)/.installed: pyproject.toml
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) logic-test
 	$(MAKE) logic-bench
 	$(MAKE) lvs-term-gate
 

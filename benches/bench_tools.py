@@ -1,5 +1,6 @@
 """Running ngspice from the command benches under signoff."""
 
+import math
 import os
 import re
 import shutil
@@ -21,6 +22,23 @@ def environment(bench):
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
                 folder / ".spiceinit")
     return env, folder
+
+
+# the choke's parallel resistance, for its Q of 10 at 5 GHz (spice/lines.spice)
+CHOKE_PARALLEL_OHM = 10 * 2 * math.pi * 5e9 * 1e-6
+
+
+def termination_admittances(amp):
+    """ngspice lines for yg and yd: the line current into each end over the voltage across it.
+
+    amp is the path of the zandla_amp instance. TERM_D's current is the choke's and the
+    drain line's balance, since the two meet at its end.
+    """
+    return "\n".join([
+        f"let yg = i(l.{amp}.xgl.x4.l1)/(v({amp}.gend)-v(vgb))",
+        f"let id = i(l.{amp}.xch.l1)+(v(vdd)-v({amp}.dend))/{CHOKE_PARALLEL_OHM:.6g}-i(l.{amp}.xdl.x1.l1)",
+        f"let yd = id/(v({amp}.dend)-v(vdd))",
+    ])
 
 
 def header(env):

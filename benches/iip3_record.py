@@ -10,8 +10,8 @@ import sys
 import numpy as np
 
 from bench_tools import ROOT, environment, header, ngspice
-from model import searched_codes, transistor_levels
-from rf import held_digital
+from model import searched_codes
+from rf import held_digital, held_levels
 from zandla_rf import available_dbm, power_dbm, read_raw, tone_amplitudes, two_tone_intercept
 
 # 40 MHz apart, so a 25 ns window holds whole cycles of both tones and both products. A
@@ -41,7 +41,7 @@ def tone_deck(env, codes, level_dbm, index):
     amplitude = source_amplitude(level_dbm)
     return f"""* zandla IIP3 record: two tones of {level_dbm:g} dBm each at the searched codes
 {header(env)}
-{held_digital(transistor_levels(codes), float(env["SIGNOFF_VDD"]))}
+{held_digital(held_levels(codes), float(env["SIGNOFF_VDD"]))}
 
 Vdd vdd_s 0 {{vdd}}
 Vlow s1 m1 dc 0 sin(0 {amplitude:.6g} {TONES[0]:g})

@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
-from bench_tools import ROOT, environment, header, ngspice, values
-from rf import CODES, CONTROLS, held_digital
-from search import balance_deck, circuit, taps
+from bench_tools import ROOT, environment, ngspice, termination_admittances, values
+from rf import held_circuit, held_levels
+from search import circuit, searches
 from zandla_rf import (
     available_dbm,
     bandwidth_3db,
@@ -22,7 +22,6 @@ from zandla_rf import (
     read_raw_table,
     read_s_network,
     read_table,
-    sar_code,
     shunt_parameters,
     taylor_terms,
     tone_amplitudes,
@@ -71,7 +70,6 @@ def complex_columns(path, names):
 
 def termination_deck(env, control_g, control_d):
     # line current into each end over the voltage across it, as the rf bench reads them
-    choke_parallel = 10 * 2 * math.pi * 5e9 * 1e-6
     return f"""* zandla model bench: bias and terminations at the searched codes
 {circuit(env, "ctlg", "ctld")}
 Vctlg ctlg 0 {control_g:.6f}
@@ -90,9 +88,7 @@ let dend_v = v(xamp.dend)
 let cells_a = i(l.xamp.xch.l1)
 print vgb_v vdd_v drain_v dend_v cells_a
 ac lin 20 100meg 2g
-let yg = i(l.xamp.xgl.x4.l1)/(v(xamp.gend)-v(vgb))
-let id = i(l.xamp.xch.l1)+(v(vdd)-v(xamp.dend))/{choke_parallel:.6g}-i(l.xamp.xdl.x1.l1)
-let yd = id/(v(xamp.dend)-v(vdd))
+{termination_admittances("xamp")}
 wrdata terminations.txt yg yd
 .endc
 .end
@@ -101,20 +97,9 @@ wrdata terminations.txt yg yd
 
 def searched_codes(env, folder):
     """Each DAC's code after its SAR search, and that tap's voltage."""
-    ngspice(BENCH, balance_deck(env), folder, "balance")
-    operating = read_raw(folder / "taps.raw")
-    sweep = read_raw(folder / "balance.raw")
-    level = sweep.get("v(v-sweep)")
-    if level is None or len(level) < 100:
-        fail(f"the control sweep holds {0 if level is None else len(level)} points")
-
-    codes, controls = {}, {}
-    for side, dac in (("g", "dacg"), ("d", "dacd")):
-        tap = taps(operating, dac)
-        if tap[0] < level[0] or tap[-1] > level[-1]:
-            fail(f"{dac} taps run outside the control sweep")
-        codes[side] = sar_code(np.interp(tap, level, sweep[f"balance_{side}"]))
-        controls[side] = tap[codes[side]]
+    _, sides = searches(BENCH, env, folder)
+    codes = {side: code for side, (_, _, code) in sides.items()}
+    controls = {side: tap[code] for side, (tap, _, code) in sides.items()}
     return codes, controls
 
 
@@ -128,7 +113,7 @@ def terminations_at(env, folder, controls):
         terminations[f"term_{side}_conductance"] = conductance
         terminations[f"term_{side}_capacitance"] = capacitance
 
-    # cubic terms from each termination's own DC transfer about its line end
+    # square and cubic terms from each termination's own DC transfer about its line end
     ngspice(BENCH, termination_dc_deck(env, bias, controls), folder, "termination_dc")
     figures = {}
     for side, centre in (("g", bias["vgb_v"]), ("d", bias["dend_v"])):
@@ -357,28 +342,9 @@ def intercept(env, folder, parameters, cell):
 
 # the transistors at the same codes
 
-def transistor_levels(codes):
-    """Logic levels that hold both codes, with the comparator and multiplexer idle."""
-    levels = {name: 0 for name in CODES + CONTROLS}
-    for side in ("g", "d"):
-        for bit in range(6):
-            levels[f"code_{side}{bit}"] = (codes[side] >> bit) & 1
-    return levels
-
-
 def transistor_deck(env, codes):
     return f"""* zandla model bench: the transistor netlist at the searched codes
-{header(env)}
-{held_digital(transistor_levels(codes), float(env["SIGNOFF_VDD"]))}
-
-Vdd vdd_s 0 {{vdd}}
-Vs1 s1 0 dc 0 ac 1
-Vs2 s2 0 dc 0 ac 0
-Vclk clk 0 0
-Vrst rst_n 0 {{vdd}}
-Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
-.options sparse
-
+{held_circuit(env, held_levels(codes), "{vdd}")}
 .control
 {small_signal_control()}
 .endc

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from bench_tools import ROOT, environment, header, ngspice, values
+from bench_tools import ROOT, environment, header, ngspice, termination_admittances, values
 from zandla_rf import (
     PASSBAND,
     STABILITY_BAND,
@@ -89,6 +89,19 @@ def held_digital(levels, vdd):
     return "\n".join(lines)
 
 
+# the codes that TERM_CAL's reset loads
+RESET_CODES = {"g": 0, "d": 63}
+
+
+def held_levels(codes):
+    """Logic levels that hold both codes, with the comparator and multiplexer idle."""
+    levels = {name: 0 for name in CODES + CONTROLS}
+    for side in ("g", "d"):
+        for bit in range(6):
+            levels[f"code_{side}{bit}"] = (codes[side] >> bit) & 1
+    return levels
+
+
 def vcas_steps(vdd):
     """Cascode gate voltages for the gain control curve, from 0.5 V up to the supply."""
     steps = list(np.arange(0.5, vdd - 0.05, 0.1)) + [vdd]
@@ -157,9 +170,7 @@ ac dec 40 1meg 20g
 wrdata port1.txt v(p1) v(p2)
 
 * terminations: line current into each end over the voltage across it, at 100 MHz
-let yg = i(l.xdut.xan.xamp.xgl.x4.l1)/(v(xdut.xan.xamp.gend)-v(vgb))
-let id = i(l.xdut.xan.xamp.xch.l1)+(v(vdd)-v(xdut.xan.xamp.dend))/{10 * 2 * np.pi * 5e9 * 1e-6:.6g}-i(l.xdut.xan.xamp.xdl.x1.l1)
-let yd = id/(v(xdut.xan.xamp.dend)-v(vdd))
+{termination_admittances("xdut.xan.xamp")}
 let rterm_g = 1/real(yg)
 let rterm_d = 1/real(yd)
 meas ac rterm_g_100m find rterm_g at=100meg
@@ -193,9 +204,7 @@ def datasheet_curves(env, folder, frequency):
         vcas_rows.append((vcas, 20 * np.log10(2 * abs(complex(table[0, 1], table[0, 2])))))
     np.savetxt(folder / "gain_vcas.txt", vcas_rows, fmt="%.5g", header="vcas_v s21_2g_db")
 
-    reset_levels = {name: 0 for name in CODES + CONTROLS}
-    reset_levels.update({f"code_d{bit}": 1 for bit in range(6)})
-    ngspice(BENCH, reset_deck(env, reset_levels), folder, "reset")
+    ngspice(BENCH, reset_deck(env, held_levels(RESET_CODES)), folder, "reset")
     reset_network = read_s_network(folder / "reset_port1.txt", folder / "reset_port2.txt")
     if not np.allclose(reset_network.f, frequency):
         sys.exit("rf: the reset run's frequencies are not the trimmed run's")

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """search bench: each trim search by operating points, then each termination at its code."""
 
-import math
 import resource
 import sys
 
 import numpy as np
 
-from bench_tools import environment, header, ngspice, values
+from bench_tools import environment, header, ngspice, termination_admittances, values
 from zandla_rf import crossing, read_raw, sar_code
 
 BENCH = "search"
@@ -50,15 +49,12 @@ write balance.raw balance_g balance_d
 
 def termination_deck(env, controls):
     # terminations from the line current into each end, at 100 MHz, as the rf bench reads them
-    choke_parallel = 10 * 2 * math.pi * 5e9 * 1e-6
     runs = []
     for name, (gate, drain) in controls.items():
         runs.append(f"""alter Vctlg dc={gate:.6f}
 alter Vctld dc={drain:.6f}
 ac lin 1 100meg 100meg
-let yg = i(l.xamp.xgl.x4.l1)/(v(xamp.gend)-v(vgb))
-let id = i(l.xamp.xch.l1)+(v(vdd)-v(xamp.dend))/{choke_parallel:.6g}-i(l.xamp.xdl.x1.l1)
-let yd = id/(v(xamp.dend)-v(vdd))
+{termination_admittances("xamp")}
 let rterm_g_{name} = 1/real(yg)
 let rterm_d_{name} = 1/real(yd)
 print rterm_g_{name} rterm_d_{name}""")
@@ -86,25 +82,36 @@ def taps(vectors, dac):
     return levels
 
 
-def main():
-    env, folder = environment(BENCH)
+def searches(bench, env, folder):
+    """Each search as TERM_CAL runs it, on the balance at its DAC's taps.
 
-    ngspice(BENCH, balance_deck(env), folder, "balance")
+    Gives the control sweep and, for each side, its taps, its balance along the
+    sweep and the code that the search loads.
+    """
+    ngspice(bench, balance_deck(env), folder, "balance")
     operating = read_raw(folder / "taps.raw")
     sweep = read_raw(folder / "balance.raw")
     level = sweep.get("v(v-sweep)")
     if level is None or len(level) < 100:
-        sys.exit(f"{BENCH}: the control sweep holds {0 if level is None else len(level)} points")
+        sys.exit(f"{bench}: the control sweep holds {0 if level is None else len(level)} points")
 
-    # each search as TERM_CAL runs it, on the balance at its DAC's taps
-    figures = {}
-    controls = {"searched": [], "balanced": []}
+    sides = {}
     for side, dac in (("g", "dacg"), ("d", "dacd")):
         balance = sweep[f"balance_{side}"]
         tap = taps(operating, dac)
         if tap[0] < level[0] or tap[-1] > level[-1]:
-            sys.exit(f"{BENCH}: {dac} taps run outside the control sweep")
-        code = sar_code(np.interp(tap, level, balance))
+            sys.exit(f"{bench}: {dac} taps run outside the control sweep")
+        sides[side] = (tap, balance, sar_code(np.interp(tap, level, balance)))
+    return level, sides
+
+
+def main():
+    env, folder = environment(BENCH)
+    level, sides = searches(BENCH, env, folder)
+
+    figures = {}
+    controls = {"searched": [], "balanced": []}
+    for side, (tap, balance, code) in sides.items():
         balanced = crossing(level, balance)
         figures[f"code_{side}"] = code
         controls["searched"].append(tap[code])

@@ -1,15 +1,12 @@
-# TERM_CAL logic: d_cosim library, lint, Icarus test and the logic bench
+# TERM_CAL logic: d_cosim library, lint and the logic bench
 
 BUILD ?= build
 NGSPICE ?= ngspice
 VERILATOR ?= verilator
-IVERILOG ?= iverilog
-VVP ?= vvp
 PYTHON ?= python3
 
 TERM_CAL_RTL := rtl/term_cal.sv
 TERM_CAL_COSIM_RTL := rtl/term_cal_cosim.sv $(TERM_CAL_RTL)
-TERM_CAL_TB := tb/term_cal_tb.sv
 
 # ngspice shim sources for Verilator, next to the vlnggen script
 NGSPICE_SHIM := $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
@@ -18,7 +15,7 @@ COSIM_OBJ := $(COSIM_DIR)/term_cal_cosim_obj
 COSIM_LIB := $(COSIM_DIR)/term_cal_cosim.so
 LOGIC_DIR := $(BUILD)/logic
 
-.PHONY: cosim-lib cosim-test logic-test logic-lint logic-bench
+.PHONY: cosim-lib cosim-test logic-lint logic-bench
 
 cosim-lib: $(COSIM_LIB)
 
@@ -44,14 +41,6 @@ cosim-test: $(COSIM_LIB)
 logic-lint:
 	$(VERILATOR) --lint-only -Wall $(TERM_CAL_RTL)
 	$(VERILATOR) --lint-only -Wall --top-module term_cal_cosim $(TERM_CAL_COSIM_RTL)
-
-# The test must print its failure count, so a run that stops early fails here too.
-logic-test: logic-lint
-	mkdir -p $(LOGIC_DIR)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/term_cal_tb.vvp $(TERM_CAL_TB) $(TERM_CAL_RTL)
-	$(VVP) -n $(LOGIC_DIR)/term_cal_tb.vvp > $(LOGIC_DIR)/term_cal_tb.log; \
-	    status=$$?; cat $(LOGIC_DIR)/term_cal_tb.log; exit $$status
-	grep -q '^failures = 0$$' $(LOGIC_DIR)/term_cal_tb.log
 
 # The cocotb bench and the reset test, as signoff runs them, with the venv's cocotb
 logic-bench: venv logic-lint

@@ -46,7 +46,7 @@ ROWS = [
     ("S11, worst 0.1 to 6 GHz, at the reset codes", "rf", "reset_s11_max_db", "dB", 1, "extracted"),
     ("S22, worst 0.1 to 6 GHz, trimmed", "rf", "s22_max_db", "dB", 1, "extracted"),
     ("noise figure at 3 GHz", "rf", "nf_3g_db", "dB", 2, "extracted"),
-    ("stability factor K, least 10 MHz to 20 GHz", "rf", "k_min", "", 2, "extracted"),
+    ("stability factor K, least 1 MHz to 20 GHz", "rf", "k_min", "", 2, "extracted"),
     ("TERM_G after the trim, against 50 ohm", "rf", "term_g_err_pct", "%", 2, "extracted"),
     ("TERM_D after the trim, against 50 ohm", "rf", "term_d_err_pct", "%", 2, "extracted"),
     ("TERM_G code after the trim", "rf", "code_g", "", 0, "extracted"),

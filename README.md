@@ -126,7 +126,7 @@ The project needs, on PATH: ngspice 45 with d_cosim, xschem, Magic, KLayout, net
 On a fresh machine these two commands do all set-up (a Python venv under build/ with cocotb, the xschem netlists, the layouts of the drawn leaves, the Verilator library and the behavioural model):
 
     make signoff    # the main job: every configuration in signoff/, at every corner
-    make test       # the pytest suite, the logic test and the cocotb bench in Icarus, and term_gate's KLayout LVS
+    make test       # the pytest suite, TERM_CAL's cocotb bench and reset test in Icarus, and term_gate's KLayout LVS
 
 `signoff sim signoff/zandla.toml rf --corner tt` runs one bench at one corner while designing. `.ci/run` is what CI runs: it installs what is missing, then both commands.
 

@@ -54,7 +54,7 @@ From make signoff on commit b5acf63 (2026-12-23), at the corners tt, ss_cold, ss
 | S11, worst 0.1 to 6 GHz, at the reset codes | -14.2 | -12.9 | -11.7 | dB | extracted | rf.reset_s11_max_db |
 | S22, worst 0.1 to 6 GHz, trimmed | -16.6 | -16.6 | -16.3 | dB | extracted | rf.s22_max_db |
 | noise figure at 3 GHz | 2.53 | 3.27 | 3.78 | dB | extracted | rf.nf_3g_db |
-| stability factor K, least 10 MHz to 20 GHz | 4.67 | 4.71 | 5.62 |  | extracted | rf.k_min |
+| stability factor K, least 1 MHz to 20 GHz | 4.67 | 4.71 | 5.62 |  | extracted | rf.k_min |
 | TERM_G after the trim, against 50 ohm | -2.06 | 0.94 | 0.94 | % | extracted | rf.term_g_err_pct |
 | TERM_D after the trim, against 50 ohm | -0.55 | -0.55 | 0.10 | % | extracted | rf.term_d_err_pct |
 | TERM_G code after the trim | 13 | 20 | 46 |  | extracted | rf.code_g |
