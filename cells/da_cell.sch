@@ -11,19 +11,21 @@ only at the ends that face each other (31 fF of wiring);
 gm is 3 dB down at 22 GHz, 19 GHz extracted} 150 -320 0 0 0.2 0.2 {}
 T {VCAS decoupling, 3.8 pF:
 the cascode gate must stay an AC ground at 1 GHz} -340 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -130 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 80 -130 0 0 {name=M1
 l=0.13u
 w=350u
 ng=35
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -290 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 80 -290 0 0 {name=M2
 l=0.13u
 w=350u
 ng=35
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
