@@ -46,12 +46,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/termination.tcl layou
 	test -s $@
 	klayout -b -r layout/gds_markers.py -rd gds=$@
 
-# term_gate's isolbox is beyond Magic's extraction, so sign-off takes this netlist of it
-$(BUILD)/layout/term_gate.extracted.spice: $(BUILD)/layout/term_gate.gds layout/isolbox_netlist.tcl
+# term_gate's isolbox is beyond Magic's extraction, so sign-off takes this netlist of it. Its terminals come
+# from the extraction and must be the schematic's, since the KLayout deck cannot compare the n-well's.
+$(BUILD)/layout/term_gate.extracted.spice: $(BUILD)/layout/term_gate.gds layout/isolbox_netlist.tcl $(BUILD)/xschem/term_gate.spice
 	rm -f $@
-	cd $(BUILD)/layout && CELL=term_gate ISOLBOX="b vdd vss" magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(abspath layout/isolbox_netlist.tcl) > term_gate.extract.log 2>&1 < /dev/null
-	grep -q '^XD1 b vdd vss isolbox ' $@
+	cd $(BUILD)/layout && CELL=term_gate magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/isolbox_netlist.tcl) > term_gate.extract.log 2>&1 < /dev/null \
+	    || { grep '^term_gate: ' term_gate.extract.log || tail -5 term_gate.extract.log; exit 1; }
+	test -s $@
+	grep -q "^$$(awk '$$1 == "XD1" {print $$1, $$2, $$3, $$4, $$5}' $(BUILD)/xschem/term_gate.spice) " $@ \
+	    || { echo "term_gate: isolbox on $$(grep '^XD1 ' $@ | cut -d' ' -f2-4), not on the schematic's nets"; rm -f $@; exit 1; }
 
 # term_gate through the kit's KLayout LVS deck, which reads the kit's devices only as R, M and D lines
 PYTHON_EXE ?= $(or $(wildcard /opt/eda/bin/python),python3)
