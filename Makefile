@@ -77,6 +77,16 @@ lvs-term-gate: $(BUILD)/layout/term_gate.gds $(KLAYOUT_LVS_DIR)/term_gate.cir la
 	$(PYTHON_EXE) layout/lvs_report.py $(KLAYOUT_LVS_DIR)/term_gate/term_gate.lvsdb \
 	    $(KLAYOUT_LVS_DIR)/term_gate/term_gate.log --tub vdd
 
+# The gain cell with its wiring resistance, outside CI: the cell's input and the whole IP's S-parameters at tt
+RC_DIR := $(BUILD)/rc_da_cell
+.PHONY: rc-da-cell
+rc-da-cell: all
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim layout/da_cell_core_rc.toml cell_gm --corner tt --samples 0 \
+	    --out $(RC_DIR)/cell | tee $(RC_DIR).cell.txt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim layout/da_cell_rc.toml bound --corner tt --samples 0 \
+	    --out $(RC_DIR)/bound | tee $(RC_DIR).bound.txt
+	grep -q '^cell_gm tt: ' $(RC_DIR).cell.txt && grep -q '^bound tt: ' $(RC_DIR).bound.txt
+
 # measurement package and its tests
 venv: $(VENV)/.installed
 

@@ -75,3 +75,24 @@ def values(bench, log, names):
             sys.exit(f"{bench}: {name} missing from the run's output")
         found[name] = float(match.group(1))
     return found
+
+
+def cell_basis(env, folder, name, replacements):
+    """env with SIGNOFF_NETLIST rewritten in da_cell's subcircuit alone, each (old, new) in turn.
+
+    The extracted fingers carry pre_layout and rfmode as signoff gives them. The bound bench
+    moves them to pre_layout = 1, and the trim transients take the cells off the RF model.
+    """
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    match = re.search(r"^\.subckt da_cell .*?^\.ends\b[^\n]*", text, re.M | re.S)
+    if match is None:
+        sys.exit(f"{name}: no da_cell subcircuit in {env['SIGNOFF_NETLIST']}")
+    cell = match.group(0)
+    fingers = len(re.findall(r" sg13_lv_nmos ", cell))
+    for old, new in replacements:
+        if len(re.findall(rf"(?<!\S){re.escape(old)}(?!\S)", cell)) != fingers:
+            sys.exit(f"{name}: {old} is not on each of da_cell's {fingers} fingers")
+        cell = re.sub(rf"(?<!\S){re.escape(old)}(?!\S)", new, cell)
+    path = folder / f"{name}.netlist.spice"
+    path.write_text(text[:match.start()] + cell + text[match.end():])
+    return {**env, "SIGNOFF_NETLIST": str(path)}

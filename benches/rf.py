@@ -6,13 +6,14 @@ import sys
 
 import numpy as np
 
-from bench_tools import ROOT, environment, header, ngspice, termination_admittances, values
+from bench_tools import ROOT, cell_basis, environment, header, ngspice, termination_admittances, values
 from zandla_rf import (
     PASSBAND,
     STABILITY_BAND,
     bandwidth_3db,
     largest,
     least_k,
+    least_mu,
     noise_figure_db,
     noise_shares,
     read_noise_raw,
@@ -27,6 +28,9 @@ BENCH = "rf"
 CODES = [f"code_g{bit}" for bit in range(6)] + [f"code_d{bit}" for bit in range(6)]
 DIGITAL_PORTS = ["clk", "rst_n", "cmp", *CODES, "sel", "swap", "cmp_en", "done", "vdd", "vss"]
 CONTROLS = ["sel", "swap", "cmp_en"]
+
+# IREF, drawn from the supply by the bench (bench_common.spice)
+IREF_MA = 0.1
 
 # Trim runs 128 wait cycles and four 12-cycle searches at 50 MHz after the supply ramp
 TRIM_STOP = 3.9e-6
@@ -161,11 +165,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(vgb)
-* supply current and its share in the cells, which the choke carries
+print v(vgb) v(rfin) v(rfout)
+* supply current by block: the cells through the drain line (the choke and TERM_D), the DAC strings
+* through their offset resistors, and the bench's IREF
 let supply_ma = -1000*i(Vdd)
-let cells_ma = 1000*i(l.xdut.xan.xamp.xch.l1)
-print supply_ma cells_ma
+let cells_ma = 1000*i(l.xdut.xan.xamp.xdl.x1.l1)
+let choke_ma = 1000*i(l.xdut.xan.xamp.xch.l1)
+let dac_g_ma = 1000*abs(@n.xdut.xan.xdacs.xrg.nr1[ibody])
+let dac_d_ma = 1000*abs(@n.xdut.xan.xdacs.xrd.nr1[ibody])
+print supply_ma cells_ma choke_ma dac_g_ma dac_d_ma
 ac dec 40 1meg 20g
 wrdata port1.txt v(p1) v(p2)
 
@@ -224,8 +232,9 @@ def main():
     # datasheet curves (gain control, reset codes) at the corners, not for each mismatch sample
     curves = not env.get("SIGNOFF_SEED")
 
-    # trim from reset
-    log = ngspice(BENCH, trim_deck(env), folder, "trim")
+    # Trim from reset with the cells off the RF model, which costs the transient a third more CPU and
+    # moves no code (startup trims on the RF model and prints its codes at every corner)
+    log = ngspice(BENCH, trim_deck(cell_basis(env, folder, "trim", [("rfmode=1", "rfmode=0")])), folder, "trim")
     trim = values(BENCH, log, ["t_done", "vgb_end", *CODES, *CONTROLS])
     levels = {name: int(trim[name] > vdd / 2) for name in CODES + CONTROLS}
     code_g = sum(levels[f"code_g{bit}"] << bit for bit in range(6))
@@ -239,7 +248,8 @@ def main():
     # small signal at the final codes
     deck, temp = ac_deck(env, levels, curves)
     log = ngspice(BENCH, deck, folder, "ac")
-    ac = values(BENCH, log, [r"v\(vgb\)", "rterm_g_100m", "rterm_d_100m", "supply_ma", "cells_ma"])
+    ac = values(BENCH, log, [r"v\(vgb\)", r"v\(rfin\)", r"v\(rfout\)", "rterm_g_100m", "rterm_d_100m",
+                             "supply_ma", "cells_ma", "choke_ma", "dac_g_ma", "dac_d_ma"])
     vgb_ac = ac[r"v\(vgb\)"]
 
     # The ac run rebuilds the circuit, so its mismatch draws must be the trim run's.
@@ -254,6 +264,7 @@ def main():
     s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
     s22_db = 20 * np.log10(np.abs(network.s[:, 1, 1]))
     k_min, delta_max = least_k(network, STABILITY_BAND)
+    mu_min = least_mu(network, STABILITY_BAND)
 
     noise_frequency, output_noise, contributions = read_noise_raw(folder / "noise.raw")
     names, table = read_raw_table(folder / "noise.raw")
@@ -273,14 +284,22 @@ def main():
         "nf_3g_db": float(nf_db),
         "k_min": k_min,
         "delta_max": delta_max,
+        "mu_min": mu_min,
         "s21_0g1_db": value_at(frequency, s21_db, 1e8),
         "code_g": code_g,
         "code_d": code_d,
         "term_g_err_pct": 100 * (ac["rterm_g_100m"] / 50 - 1),
         "term_d_err_pct": 100 * (ac["rterm_d_100m"] / 50 - 1),
         "done_us": trim["t_done"] * 1e6,
+        "rfin_dc_v": ac[r"v\(rfin\)"],
+        "rfout_dc_v": ac[r"v\(rfout\)"],
         "supply_ma": ac["supply_ma"],
         "cells_ma": ac["cells_ma"],
+        "choke_ma": ac["choke_ma"],
+        "dac_g_ma": ac["dac_g_ma"],
+        "dac_d_ma": ac["dac_d_ma"],
+        "iref_ma": IREF_MA,
+        "rest_ma": ac["supply_ma"] - ac["cells_ma"] - ac["dac_g_ma"] - ac["dac_d_ma"] - IREF_MA,
     }
     if curves:
         figures.update(datasheet_curves(env, folder, frequency))

@@ -33,6 +33,7 @@ Xdec2 vgb2 vdd2 0 decap
 .control
 set num_threads=1
 save v(done) v(xdut.cmp_en) v(vgb) v(vgb2) v(p2) i(Vdd) v(vdd)
+save v(xdut.code_g0) v(xdut.code_g1) v(xdut.code_g2) v(xdut.code_g3) v(xdut.code_g4) v(xdut.code_g5) v(xdut.code_d0) v(xdut.code_d1) v(xdut.code_d2) v(xdut.code_d3) v(xdut.code_d4) v(xdut.code_d5)
 tran 1n 3.86u 0 5n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_done when v(done)=$&vh rise=1
@@ -44,12 +45,27 @@ meas tran vgb_alone find v(vgb2) at=3.75u
 meas tran idd avg i(Vdd) from=3.7u to=3.8u
 meas tran vdd_avg avg v(vdd) from=3.7u to=3.8u
 meas tran vout_pp pp v(p2) from=3.82u to=3.86u
+* codes, as the cells on the RF model trim them
+meas tran g0 find v(xdut.code_g0) at=3.75u
+meas tran g1 find v(xdut.code_g1) at=3.75u
+meas tran g2 find v(xdut.code_g2) at=3.75u
+meas tran g3 find v(xdut.code_g3) at=3.75u
+meas tran g4 find v(xdut.code_g4) at=3.75u
+meas tran g5 find v(xdut.code_g5) at=3.75u
+meas tran d0 find v(xdut.code_d0) at=3.75u
+meas tran d1 find v(xdut.code_d1) at=3.75u
+meas tran d2 find v(xdut.code_d2) at=3.75u
+meas tran d3 find v(xdut.code_d3) at=3.75u
+meas tran d4 find v(xdut.code_d4) at=3.75u
+meas tran d5 find v(xdut.code_d5) at=3.75u
+let code_g = 1*(g0 gt vh) + 2*(g1 gt vh) + 4*(g2 gt vh) + 8*(g3 gt vh) + 16*(g4 gt vh) + 32*(g5 gt vh)
+let code_d = 1*(d0 gt vh) + 2*(d1 gt vh) + 4*(d2 gt vh) + 8*(d3 gt vh) + 16*(d4 gt vh) + 32*(d5 gt vh)
 let power_mw = -idd*vdd_avg*1e3
 let tone_gain_db = 20*log10(vout_pp/0.01)
 let vgb_vs_bias_mv = (vgb_final-vgb_alone)*1e3
 let vgb_first_err_mv = (vgb_first-vgb_final)*1e3
 let done_us = t_done*1e6
-print power_mw tone_gain_db vgb_vs_bias_mv vgb_first_err_mv done_us
+print power_mw tone_gain_db vgb_vs_bias_mv vgb_first_err_mv done_us code_g code_d
 rusage totalcputime
 .endc
 .end

@@ -1,12 +1,13 @@
 * zandla lines: gate and drain pseudo-lines, off-core choke
 *
 * The kit has no inductor model, so each line inductor is an L with the series R that
-* gives Q = 10 at 5 GHz. Both lines run at about 59 ohm (L = 1.4 Z0^2 C for a 550 fF cell):
+* gives Q = 10 at 5 GHz. Both lines run at about 58 ohm (L = 1.35 Z0^2 C for a cell of about 510 fF
+* with its gate load estimate, which puts the gate line's cutoff near 11 GHz):
 * the step up against the 50 ohm ports lifts the upper band by about the loss of the line
 * sections, which keeps S21 flat from 0.1 to 6 GHz. The end sections are 0.85 of a full
 * section rather than a half, since each termination brings 200 to 350 fF of its own.
 
-.param lsec = 1.9n
+.param lsec = 1.7n
 .param lend = {0.85*lsec}
 .param qline = 10
 .param wline = {2*3.14159265*5e9}
@@ -32,10 +33,10 @@ X2 d1 d2 line_l l={lsec}
 X3 d2 d3 line_l l={lsec}
 X4 d3 out line_l l={lsec/2}
 
-* padding: cell gate 550 fF less cascode drain 260 fF
-XC1 d1 vss cap_cmim w=14e-6 l=14e-6
-XC2 d2 vss cap_cmim w=14e-6 l=14e-6
-XC3 d3 vss cap_cmim w=14e-6 l=14e-6
+* padding: cell gate 510 fF less cascode drain 240 fF, both with their load estimates
+XC1 d1 vss cap_cmim w=12e-6 l=12e-6
+XC2 d2 vss cap_cmim w=12e-6 l=12e-6
+XC3 d3 vss cap_cmim w=12e-6 l=12e-6
 .ends drain_line
 
 * Drain choke: 1 uH, 1 ohm DC, parallel R for Q = 10 at 5 GHz

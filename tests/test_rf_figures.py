@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
+import skrf
 
-from zandla_rf import bandwidth_3db, largest, least_k, ripple, s_network, value_at
+from zandla_rf import bandwidth_3db, largest, least_k, least_mu, mu_factors, ripple, s_network, value_at
 
 GHZ = 1e9
 FREQUENCY = np.array([1, 2, 3, 4, 5]) * GHZ
@@ -134,3 +135,28 @@ def test_bandwidth_already_low_at_start_fails():
 def test_bandwidth_needs_the_whole_passband():
     with pytest.raises(ValueError, match="not covered"):
         bandwidth_3db(BANDWIDTH_FREQUENCY[1:], [7, 7, 7, 7, 7, 7, 5, 3, 1])
+
+
+@pytest.mark.parametrize(
+    "gains",
+    [[0.7, 0.5, 0.5, 0.5, 0.5], [0.5, 0.5, 0.5, 0.5, 0.7], [0.5, 0.6, 0.7, 0.6, 0.5]],
+)
+def test_least_mu_in_any_position(gains):
+    # matched attenuator: mu = (1 - 0) / (0 + a^2), least where a is largest
+    assert least_mu(attenuators(gains), BAND) == pytest.approx(1 / 0.49, rel=1e-12)
+
+
+def test_mu_of_a_mismatched_two_port():
+    # S11 = 0.5, S22 = 0.2, S21 = 2, S12 = 0.1 (all real): Delta = 0.1 - 0.2 = -0.1
+    frequency = np.array([1e9, 2e9])
+    network = skrf.Network(frequency=frequency, s=np.tile([[0.5, 0.1], [2.0, 0.2]], (2, 1, 1)), f_unit="Hz")
+    mu_input, mu_output = mu_factors(network)
+    np.testing.assert_allclose(mu_input, (1 - 0.25) / (abs(0.2 + 0.1 * 0.5) + 0.2))
+    np.testing.assert_allclose(mu_output, (1 - 0.04) / (abs(0.5 + 0.1 * 0.2) + 0.2))
+
+
+def test_mu_without_reverse_transfer_fails():
+    frequency = np.array([1e9, 2e9])
+    network = skrf.Network(frequency=frequency, s=np.tile([[0.5, 0.0], [2.0, 0.2]], (2, 1, 1)), f_unit="Hz")
+    with pytest.raises(ValueError, match="mu undefined"):
+        mu_factors(network)

@@ -69,20 +69,37 @@ def bandwidth_3db(frequency, gain_db, band=PASSBAND):
 
 
 def stability(network):
-    """Rollett factor K and |Delta| at each frequency of a two-port."""
+    """Rollett factor K (scikit-rf's Network.stability) and |Delta| at each frequency of a two-port."""
     if network.nports != 2:
         raise ValueError(f"K needs a two-port, got {network.nports} ports")
     s11 = network.s[:, 0, 0]
     s12 = network.s[:, 0, 1]
     s21 = network.s[:, 1, 0]
     s22 = network.s[:, 1, 1]
+    if np.any(np.abs(s12 * s21) == 0):
+        raise ValueError("S12 S21 is zero at some frequency, K undefined")
+    return np.asarray(network.stability, dtype=float), np.abs(s11 * s22 - s12 * s21)
 
-    delta = np.abs(s11 * s22 - s12 * s21)
+
+def mu_factors(network):
+    """Edwards-Sinsky mu seen from the input and from the output at each frequency.
+
+    The two-port is unconditionally stable where either exceeds 1, and a larger
+    value is a larger margin, which K does not tell.
+    """
+    if network.nports != 2:
+        raise ValueError(f"mu needs a two-port, got {network.nports} ports")
+    s11 = network.s[:, 0, 0]
+    s12 = network.s[:, 0, 1]
+    s21 = network.s[:, 1, 0]
+    s22 = network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
     loop = np.abs(s12 * s21)
     if np.any(loop == 0):
-        raise ValueError("S12 S21 is zero at some frequency, K undefined")
-    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * loop)
-    return k, delta
+        raise ValueError("S12 S21 is zero at some frequency, mu undefined")
+    mu_input = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + loop)
+    mu_output = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + loop)
+    return mu_input, mu_output
 
 
 def least_k(network, band):
@@ -96,6 +113,16 @@ def least_k(network, band):
     _, band_k = _band_samples(frequency, k, band)
     _, band_delta = _band_samples(frequency, delta, band)
     return float(band_k.min()), float(band_delta.max())
+
+
+def least_mu(network, band):
+    """Least mu over a band, of the input's and the output's."""
+    frequency = network.f
+    least = []
+    for values in mu_factors(network):
+        _, band_values = _band_samples(frequency, values, band)
+        least.append(band_values.min())
+    return float(min(least))
 
 
 def _band_samples(frequency, values, band):
