@@ -1,4 +1,4 @@
-zandla cell_gm bench: one gain cell at 3.5 mA, transconductance at 2 GHz
+zandla cell_gm bench: one gain cell at 3.5 mA, transconductance at 2 GHz and input admittance
 
 Xdut g d vcas 0 da_cell
 Vd d 0 {vdd}
@@ -20,5 +20,21 @@ print id_ma
 ac lin 1 2g 2g
 let gm_2g_ms = 1e3*mag(i(vd))/mag(v(g))
 print gm_2g_ms
+
+* input admittance with the drain at 0.95 V, the loop again at 3.5 mA
+alter vd dc = 0.95
+op
+let id_low_ma = -1e3*i(vd)
+print id_low_ma
+* ngspice's ac lin with two points gives one, so 2 and 5 GHz are the ends of four
+ac lin 4 2g 5g
+let y11 = -i(vac)/v(g)
+let zin = 1/y11
+let rin_2g_ohm = real(zin[0])
+let rin_5g_ohm = real(zin[3])
+let cin_2g_ff = 1e15*imag(y11[0])/(2*pi*real(frequency[0]))
+print rin_2g_ohm
+print rin_5g_ohm
+print cin_2g_ff
 .endc
 .end

@@ -13,7 +13,7 @@ T {VCAS decoupling, 3.8 pF:
 the cascode gate must stay an AC ground at 1 GHz} -340 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 80 -130 0 0 {name=M1
 l=0.13u
-w=350u
+w=262.5u
 ng=35
 m=1
 rfmode=1
@@ -22,7 +22,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 80 -290 0 0 {name=M2
 l=0.13u
-w=350u
+w=262.5u
 ng=35
 m=1
 rfmode=1
