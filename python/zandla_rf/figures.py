@@ -68,6 +68,24 @@ def bandwidth_3db(frequency, gain_db, band=PASSBAND):
     return float(f0 + (level - v0) * (f1 - f0) / (v1 - v0))
 
 
+def match_low_edge(frequency, s11_db, limit=-10.0, top=PASSBAND[1]):
+    """Lowest frequency from which S11 stays at or below limit up to top."""
+    return _low_edge(frequency, s11_db, -np.inf, limit, top)
+
+
+def gain_low_edge(frequency, gain_db, tolerance=0.75, band=PASSBAND):
+    """Lowest frequency from which the gain stays within tolerance of its band's centre.
+
+    The gain must stay in that window from there up to the band's top.
+    """
+    # The centre is the midpoint of the band's highest and lowest gain, the level about
+    # which the ripple (half their difference) is judged. A mean would lean on the sweep's
+    # spacing or, taken over linear frequency, on the GHz range alone.
+    _, band_values = _band_samples(frequency, gain_db, band)
+    centre = (band_values.max() + band_values.min()) / 2
+    return _low_edge(frequency, gain_db, centre - tolerance, centre + tolerance, band[1])
+
+
 def stability(network):
     """Rollett factor K and |Delta| at each frequency of a two-port."""
     if network.nports != 2:
@@ -113,6 +131,34 @@ def _band_samples(frequency, values, band):
         [np.interp(high, frequency, values)],
     ))
     return band_frequency, band_values
+
+
+def _low_edge(frequency, values, low, high, top):
+    """Where the values enter low to high for the last time below top, interpolated linearly."""
+    frequency, values = _checked(frequency, values)
+    _, top = _covered(frequency, (frequency[0], top))
+    below = frequency < top
+    edge_frequency = np.concatenate((frequency[below], [top]))
+    edge_values = np.concatenate((values[below], [np.interp(top, frequency, values)]))
+
+    outside = (edge_values < low) | (edge_values > high)
+    if outside[-1]:
+        raise ValueError(
+            f"value {edge_values[-1]:.3f} at {top:g} Hz lies outside "
+            f"{low:.3f} to {high:.3f}, so the condition never holds"
+        )
+    failing = np.nonzero(outside)[0]
+    if failing.size == 0:
+        raise ValueError(
+            f"the condition holds down to the first point at {edge_frequency[0]:g} Hz, "
+            "so the edge lies below the sweep"
+        )
+
+    index = failing[-1]
+    bound = high if edge_values[index] > high else low
+    f0, f1 = edge_frequency[index], edge_frequency[index + 1]
+    v0, v1 = edge_values[index], edge_values[index + 1]
+    return float(f0 + (bound - v0) * (f1 - f0) / (v1 - v0))
 
 
 def _checked(frequency, values):
