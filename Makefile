@@ -83,9 +83,9 @@ RC_DIR := $(BUILD)/rc_da_cell
 rc-da-cell: all
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim layout/da_cell_core_rc.toml cell_gm --corner tt --samples 0 \
 	    --out $(RC_DIR)/cell | tee $(RC_DIR).cell.txt
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim layout/da_cell_rc.toml bound --corner tt --samples 0 \
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim layout/da_cell_rc.toml bound_rc --corner tt --samples 0 \
 	    --out $(RC_DIR)/bound | tee $(RC_DIR).bound.txt
-	grep -q '^cell_gm tt: ' $(RC_DIR).cell.txt && grep -q '^bound tt: ' $(RC_DIR).bound.txt
+	grep -q '^cell_gm tt: ' $(RC_DIR).cell.txt && grep -q '^bound_rc tt: ' $(RC_DIR).bound.txt
 
 # measurement package and its tests
 venv: $(VENV)/.installed

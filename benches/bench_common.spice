@@ -30,8 +30,10 @@ Ird rd 0 250u
 Brefd refd_s 0 V=v(vdd)-0.035
 Rrefd refd_s refd 10
 
-* ports: 50 ohm sources behind 1 nF, as a network analyser's bias tee
+* ports: 50 ohm sources behind the coupling that the datasheet asks of the user. Below the
+* bias loop's crossover VGB is held at 40 to 60 ohm rather than by its 200 pF, so the gain rises
+* there, and 68 pF at RFOUT rolls it off with the choke.
 Rs1 s1 p1 50
 Cb1 p1 rfin 1n
 Rs2 s2 p2 50 noisy=0
-Cb2 p2 rfout 1n
+Cb2 p2 rfout 68p

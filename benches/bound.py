@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """bound bench: S-parameters at the searched codes with the cells' gate capacitance at both bounds."""
 
+import argparse
 import resource
 
 import numpy as np
@@ -22,8 +23,10 @@ BASES = {
 }
 
 
-def s_deck(env, levels, basis, estimate):
+def s_deck(env, levels, basis, estimate, wiring):
     loads = "" if estimate else ".param cell_gate_load = 0\n.param cell_drain_load = 0"
+    if not wiring:
+        loads += "\n.param cell_gate_wiring = 0"
     return f"""* zandla bound bench: S-parameters, cells at the {basis} bound
 {held_circuit(env, levels, "{vdd}")}
 {loads}
@@ -43,6 +46,10 @@ wrdata {basis}_port2.txt v(p1) v(p2)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wiring-extracted", action="store_true",
+                        help="the cells come with their wiring resistance, so the gates take no estimate of it")
+    wiring = not parser.parse_args().wiring_extracted
     env, folder = environment(BENCH)
     _, sides = searches(BENCH, env, folder)
     codes = {side: code for side, (_, _, code) in sides.items()}
@@ -51,7 +58,7 @@ def main():
     figures = {"code_g": codes["g"], "code_d": codes["d"]}
     for basis, (replacements, estimate) in BASES.items():
         basis_env = cell_basis(env, folder, basis, replacements)
-        ngspice(BENCH, s_deck(basis_env, levels, basis, estimate), folder, basis)
+        ngspice(BENCH, s_deck(basis_env, levels, basis, estimate, wiring), folder, basis)
         network = read_s_network(folder / f"{basis}_port1.txt", folder / f"{basis}_port2.txt")
         frequency = network.f
         s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))

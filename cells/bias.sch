@@ -13,7 +13,7 @@ C {devices/iopin.sym} -480 -270 0 1 {name=p6 lab=vss}
 T {reference: one of a cell's 35 fingers, 1:35} -80 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M1
 l=0.13u
-w=7.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -60 0 1 {name=l4 lab=vss}
 T {cascode gate at VDD, node A as in the cells} -80 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 0 {name=M2
 l=0.13u
-w=7.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos

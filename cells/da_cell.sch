@@ -4,16 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {input: 35 fingers of 10 um, gm/ID 12.5 at 3.5 mA;
-515 fF at the gate at 2 GHz, 590 fF extracted} 150 -150 0 0 0.2 0.2 {}
+T {input: 35 fingers of 8 um, 40.7 mS at 3.5 mA (38.4 at ss_hot);
+narrow for the gate line's cutoff near 11 GHz: 385 fF extracted,
+550 fF with the overlap that extraction leaves out;
+RF model for the gate's own resistance} 150 -150 0 0 0.2 0.2 {}
 T {cascode as wide as the input; node A stripes contacted
-only at the ends that face each other (31 fF of wiring);
-gm is 3 dB down at 22 GHz, 19 GHz extracted} 150 -320 0 0 0.2 0.2 {}
+only at the ends that face each other (25 fF of wiring)} 150 -320 0 0 0.2 0.2 {}
 T {VCAS decoupling, 3.8 pF:
 the cascode gate must stay an AC ground at 1 GHz} -340 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 80 -130 0 0 {name=M1
 l=0.13u
-w=262.5u
+w=280u
 ng=35
 m=1
 rfmode=1
@@ -22,7 +23,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 80 -290 0 0 {name=M2
 l=0.13u
-w=262.5u
+w=280u
 ng=35
 m=1
 rfmode=1

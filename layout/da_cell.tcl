@@ -61,7 +61,7 @@ proc contacts {instance first y_from y_to} {
 }
 
 # Generated array, from the lower left of its bounding box. Heights follow the finger width.
-set finger 7.5
+set finger 8
 set nf 35
 set pitch 0.51
 set width 20.31

@@ -108,3 +108,23 @@ Fix: the sweep runs at reltol 1e-4 in 1 mV steps, and the cubic comes from a deg
 With only the cells' cubic term the model's IIP3 at tt was +2.89 dBm, 2.3 dB above the transistor record's +0.56 dBm. One extracted cell alone followed its DC cubic at 2 GHz within 0.4 dB, and TERM_G alone gave third-order products only 5 dB under the cells'.
 Cause: the intercept is set by second-order interaction. TERM_G's square term puts difference- and sum-frequency voltages on the gate line, which the cells' square term mixes back onto the tones. The model had neither square term.
 Fix: the cell carries gm2 and each termination a square and a cubic term, all from DC sweeps. The model now reads +0.68 dBm at tt (model bench, `make signoff` on commit b5acf63).
+
+## Gate feed resistance of the gain cell
+The cell's gate was fed by Metal1 0.6 um wide and 29 um long, about 7 ohm (8.6 at the high sheet corner), and the cells ran on the MOS model without gate resistance. The capacitance-only extraction saw neither. Three extracted cells on the lines with 7 ohm in each gate lost 1 GHz of bandwidth at tt, and the ripple rose from 0.39 to 1.18 dB.
+Fix: the pin sits on a 2 um Metal1 and Metal2 gate bar along the cell's bottom edge, with 2.5 um runs up both sides, 0.22 ohm from the pin to the runs (0.30 at the high corner) by hand calculation. The input and the cascode are on the kit's RF model (rfmode = 1), which signoff carries into every extracted finger.
+
+## Gate resistance decided by the instance split
+The RF model adds its 40 ohm rgo once per instance. Magic's 35 single-finger instances gave the gate 1.97 ohm, one 35-finger instance would give 40.8 ohm, and bandwidth at ss_hot moved from 9.57 to 6.23 GHz between the two (held codes, 10 um fingers).
+Fix: the drawn gate was worked out from its bar, runs, rungs, the 0.16 um strap bars along the finger ends, 70 poly contacts and the salicided poly (2.33 ohm for 8 um fingers, 2.82 at the high sheet and contact corner). Each cell's gate in spice/da_core.spice takes the 0.85 ohm difference to the high-corner figure, and the row cell_input_resistance in signoff/zandla_core.toml holds the extracted cell's input resistance at 5 GHz between the drawn gate and 3 ohm more.
+
+## Gate capacitance that extraction leaves out
+signoff gives every extracted finger pre_layout = 0, which drops the model's gate overlap (lov 9 nm shorter, dlq 20 nm), and Magic gives back only each source and drain stripe's coupling to the gate. One interior finger of 8 um gains 0.25 fF from Magic against 3.64 fF dropped (tools/gate_load.py at tt), so the cells' gate line was simulated some 160 fF light per cell.
+Fix: spice/da_core.spice carries the difference as a load estimate (162 fF at each gate, which counts the input's Cgd twice for the Miller effect of node A, and 43 fF at each drain). The part at node A cannot be placed above the leaf. The bound bench runs the same codes with every finger at pre_layout = 1, which holds all of it, and with the extraction alone.
+
+## Transconductance of the narrower cell
+A first narrower cell of 35 fingers of 7.5 um gave 37.59 mS at ss_hot, under the cell_gm row's 38 mS (extracted, cell_gm bench).
+Fix: the fingers are 8 um (280 um), which gives 38.41 mS at ss_hot, and the bias block's reference is one finger of the same 8 um.
+
+## Guard contacts of 7.5 um fingers
+Under fingers of about 9 um the generator's Metal1 over the guard ring's side contacts shrank to 0.08 um2, below the 0.09 um2 minimum (M1.d).
+Fix: layout/da_cell.tcl grows that Metal1 to 0.6 um long.
