@@ -15,6 +15,8 @@ from zandla_rf import (
     available_dbm,
     bandwidth_3db,
     cell_parameters,
+    gate_bias_parameters,
+    gate_bias_y,
     noise_figure_db,
     noise_gamma,
     power_dbm,
@@ -38,16 +40,27 @@ GATE_SPAN = 0.06
 GATE_STEP = 1e-3
 TERMINATION_SPAN = 0.06
 CELL_FREQUENCIES = "lin 48 0.25g 12g"
+GATE_BIAS_FREQUENCIES = "dec 20 1meg 5g"
 
-# two tones 20 MHz apart, read over a window of 100 ns after the lines and choke settle
-TONES = (1.99e9, 2.01e9)
+# Two tones 40 MHz apart, for this bench and make iip3-record alike. The record runs the
+# transistors for minutes a level, and at 40 MHz a window of 25 ns holds whole cycles of both
+# tones and both products, where 20 MHz would need 50 ns. The choke settles with TERM_D and
+# the load in about 40 ns, and the ports' DC blocks through TERM_G and VGB in about 150 ns, so
+# the model waits 400 ns. The record cannot afford that and waits 30 ns with a coarser step;
+# the model repeats that reading at the record's levels, so that the two compare like for like.
+TONES = (2.00e9, 2.04e9)
 PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
-SETTLE = 60e-9
-WINDOW = 100e-9
+WINDOW = 25e-9
+SETTLE = 400e-9
 STEP = 1e-12
+RECORD_SETTLE = 30e-9
+RECORD_STEP = 4e-12
 # tone levels below the intercept that the fitted cubic predicts, in dB; the highest is kept
 # 25 dB down, where the fundamental is within 0.1 dB of linear
 BACKOFF = (40, 35, 30, 25)
+# From -26 dBm up the transistors' products rose only 2.5 dB per dB, since the fifth-order
+# term already cancels part of the cubic one, so the record's levels end there.
+RECORD_LEVELS_DBM = (-36.0, -31.0, -26.0)
 
 AC_SWEEP = "dec 40 100meg 20g"
 
@@ -69,11 +82,14 @@ def complex_columns(path, names):
 # trim searches and terminations, in the amplifier with its bias
 
 def termination_deck(env, control_g, control_d):
-    # line current into each end over the voltage across it, as the rf bench reads them
-    return f"""* zandla model bench: bias and terminations at the searched codes
+    # Terminations: line current into each end over the voltage across it, as the rf bench
+    # reads them. VGB: a current driven into it, with TERM_G's own current into VGB (the
+    # line current into its end) added, over VGB, so TERM_G is left out of VGB's admittance.
+    return f"""* zandla model bench: bias, terminations and VGB at the searched codes
 {circuit(env, "ctlg", "ctld")}
 Vctlg ctlg 0 {control_g:.6f}
 Vctld ctld 0 {control_d:.6f}
+Ivgb 0 vgb dc 0 ac 0
 .options sparse
 
 .control
@@ -90,6 +106,11 @@ print vgb_v vdd_v drain_v dend_v cells_a
 ac lin 20 100meg 2g
 {termination_admittances("xamp")}
 wrdata terminations.txt yg yd
+alter Vs1 acmag = 0
+alter Ivgb acmag = 1
+ac {GATE_BIAS_FREQUENCIES}
+let yb = (1+i(l.xamp.xgl.x4.l1))/v(vgb)
+wrdata gate_bias.txt yb
 .endc
 .end
 """
@@ -113,9 +134,17 @@ def terminations_at(env, folder, controls):
         terminations[f"term_{side}_conductance"] = conductance
         terminations[f"term_{side}_capacitance"] = capacitance
 
+    # VGB to ground, TERM_G apart
+    frequency, (admittance,) = complex_columns(folder / "gate_bias.txt", ["yb"])
+    try:
+        vgb = gate_bias_parameters(frequency, admittance)
+    except ValueError as error:
+        fail(f"VGB: {error}")
+    terminations.update({f"vgb_{name}": value for name, value in vgb.items()})
+    figures = {"vgb_fit_err_pct": 100 * float(np.max(np.abs(gate_bias_y(frequency, vgb) / admittance - 1)))}
+
     # square and cubic terms from each termination's own DC transfer about its line end
     ngspice(BENCH, termination_dc_deck(env, bias, controls), folder, "termination_dc")
-    figures = {}
     for side, centre in (("g", bias["vgb_v"]), ("d", bias["dend_v"])):
         sweep = read_raw(folder / f"term_{side}_dc.raw")
         linear, terminations[f"term_{side}_quadratic"], terminations[f"term_{side}_cubic"] = taylor_terms(
@@ -280,16 +309,36 @@ pre_osdi {OSDI}
 """
 
 
-def model_tone_deck(env, parameters, amplitudes):
+def port_block():
+    # the ports' DC blocks of the transistor benches, which the tones' difference frequency sees
+    text = (ROOT / "benches/bench_common.spice").read_text()
+    blocks = re.findall(r"^Cb[12]\s+p[12]\s+rf(?:in|out)\s+(\S+)\s*$", text, re.M)
+    if len(blocks) != 2 or blocks[0] != blocks[1]:
+        fail(f"bench_common.spice holds port DC blocks {blocks}, not two equal ones")
+    return blocks[0]
+
+
+def source_amplitude(level_dbm):
+    # the EMF whose available power into 50 ohm is the level
+    amplitude = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (np.asarray(level_dbm, dtype=float) / 10))
+    if not np.allclose(available_dbm(amplitude), level_dbm):
+        fail("tone amplitudes do not give the planned levels")
+    return amplitude
+
+
+def model_tone_deck(env, parameters, levels, settle, step, name):
     # one copy of the model for each level, so a single run serves them all
+    block = port_block()
     copies = []
-    for index, amplitude in enumerate(amplitudes):
+    for index, amplitude in enumerate(source_amplitude(levels)):
         copies.append(f"""Vlow{index} s{index} m{index} dc 0 sin(0 {amplitude:.6g} {TONES[0]:g})
 Vhigh{index} m{index} 0 dc 0 sin(0 {amplitude:.6g} {TONES[1]:g})
-Rs{index} s{index} in{index} 50
+Rs{index} s{index} p{index} 50
+Cin{index} p{index} in{index} {block}
 Xmodel{index} in{index} out{index} zandla_model
-Rl{index} out{index} 0 50""")
-    saved = " ".join(f"v(out{index})" for index in range(len(amplitudes)))
+Cout{index} out{index} load{index} {block}
+Rl{index} load{index} 0 50""")
+    saved = " ".join(f"v(load{index})" for index in range(len(levels)))
     return f"""* zandla model bench: two tones at 2 GHz
 {model_header(env, parameters)}
 {chr(10).join(copies)}
@@ -299,45 +348,38 @@ Rl{index} out{index} 0 50""")
 pre_osdi {OSDI}
 set num_threads=1
 save {saved}
-tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE - 1e-9:g} {STEP:g}
+tran {step:g} {settle + WINDOW:g} {settle - 1e-9:g} {step:g}
 set filetype=ascii
-write tones.raw {saved}
+write {name}.raw {saved}
 .endc
 .end
 """
 
 
-def predicted_intercept_dbm(cell):
+def planned_levels(cell):
     # a lone cubic stage, with the gate at half the source EMF
     if cell["gm3"] == 0:
         fail("the fitted cubic term is zero, so no tone level can be planned")
     amplitude = math.sqrt(4 / 3 * cell["gm"] / abs(cell["gm3"]))
-    return float(available_dbm(2 * amplitude))
+    predicted = float(available_dbm(2 * amplitude))
+    return predicted, np.array([predicted - backoff for backoff in BACKOFF])
 
 
-def intercept(env, folder, parameters, cell):
-    predicted = predicted_intercept_dbm(cell)
-    levels = np.array([predicted - backoff for backoff in BACKOFF])
-    amplitudes = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (levels / 10))
-    if not np.allclose(available_dbm(amplitudes), levels):
-        fail("tone amplitudes do not give the planned levels")
-
-    ngspice(BENCH, model_tone_deck(env, parameters, amplitudes), folder, "tones")
-    run = read_raw(folder / "tones.raw")
+def intercept(env, folder, parameters, levels, settle, step, name):
+    ngspice(BENCH, model_tone_deck(env, parameters, levels, settle, step, name), folder, name)
+    run = read_raw(folder / f"{name}.raw")
     lower, upper = [[], []], [[], []]
-    for index in range(len(amplitudes)):
-        spectrum = tone_amplitudes(run["time"], run[f"v(out{index})"], TONES + PRODUCTS, SETTLE, WINDOW)
+    for index in range(len(levels)):
+        spectrum = tone_amplitudes(run["time"], run[f"v(load{index})"], TONES + PRODUCTS, settle, WINDOW)
         output = power_dbm(spectrum)
         lower[0].append(output[0])
         upper[0].append(output[1])
         lower[1].append(output[2])
         upper[1].append(output[3])
     try:
-        result = two_tone_intercept(levels, lower, upper)
+        return two_tone_intercept(levels, lower, upper)
     except ValueError as error:
-        fail(f"two-tone intercept: {error}")
-    result["predicted_dbm"] = predicted
-    return result
+        fail(f"two-tone intercept ({name}): {error}")
 
 
 # the transistors at the same codes
@@ -387,7 +429,10 @@ def main():
     # model
     ngspice(BENCH, model_ac_deck(env, parameters), folder, "model_ac")
     model = small_signal_figures(folder, kelvin)
-    tones = intercept(env, folder, parameters, cell)
+    predicted, levels = planned_levels(cell)
+    tones = intercept(env, folder, parameters, levels, SETTLE, STEP, "tones")
+    recorded = intercept(env, folder, parameters, np.array(RECORD_LEVELS_DBM), RECORD_SETTLE, RECORD_STEP,
+                         "record_tones")
 
     # transistors
     transistor_folder = folder / "transistors"
@@ -405,7 +450,9 @@ def main():
         "nf_3g_db": model["nf_3g_db"],
         "transistor_nf_3g_db": transistors["nf_3g_db"],
         "im3_slope": tones["slope"],
-        "iip3_predicted_dbm": tones["predicted_dbm"],
+        "iip3_predicted_dbm": predicted,
+        "iip3_record_timing_dbm": recorded["iip3_dbm"],
+        "im3_slope_record_timing": recorded["slope"],
         "code_g": codes["g"],
         "code_d": codes["d"],
         "vgb_v": bias["vgb_v"],
@@ -431,6 +478,10 @@ def main():
         "term_d_quadratic_a_v2": terminations["term_d_quadratic"],
         "term_g_cubic_a_v3": terminations["term_g_cubic"],
         "term_d_cubic_a_v3": terminations["term_d_cubic"],
+        "vgb_pf": 1e12 * terminations["vgb_capacitance"],
+        "vgb_ms": 1e3 * terminations["vgb_conductance"],
+        "vgb_loop_mhz": 1e-6 * terminations["vgb_loop_frequency"],
+        "vgb_loop_quality": terminations["vgb_loop_quality"],
         **termination_figures,
         "pad_ff": 1e15 * pad_capacitance,
     }

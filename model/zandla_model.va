@@ -1,4 +1,4 @@
-// zandla behavioural model: gain cell, line section, choke and termination
+// zandla behavioural model: gain cell, line section, choke, termination and gate bias
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -110,5 +110,33 @@ module zandla_termination(t, r);
         v = V(t, r);
         I(t, r) <+ conductance * v + quadratic * v * v + cubic * v * v * v + ddt(capacitance * v);
         I(t, r) <+ white_noise(4 * `P_K * $temperature * conductance, "thermal");
+    end
+endmodule
+
+// Gate bias: what VGB sees to ground besides TERM_G. The decoupling is a
+// capacitance, and the bias block drives VGB with a conductance that its
+// follower loop loses above the loop's natural frequency, as a second-order
+// low-pass: Y = j w C + G / (1 + j (w / w0) / Q - (w / w0)^2). Node p carries
+// the low-passed voltage and q its derivative over w0. It makes no noise,
+// since the decoupling shorts the bias block's noise in the band.
+module zandla_gate_bias(b);
+    inout b;
+    electrical b, p, q;
+
+    parameter real capacitance = 200p from (0:inf);
+    parameter real conductance = 20m from (0:inf);
+    parameter real loop_frequency = 60M from (0:inf);
+    parameter real loop_quality = 0.5 from (0:inf);
+
+    real omega;
+
+    analog begin
+        omega = `M_TWO_PI * loop_frequency;
+        I(b) <+ ddt(capacitance * V(b));
+
+        // bias loop
+        I(p) <+ V(q) - ddt(V(p)) / omega;
+        I(q) <+ V(p) + V(q) / loop_quality + ddt(V(q)) / omega - V(b);
+        I(b) <+ conductance * V(p);
     end
 endmodule

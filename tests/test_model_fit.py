@@ -2,7 +2,15 @@ import numpy as np
 import pytest
 from scipy.constants import k as BOLTZMANN
 
-from zandla_rf import cell_parameters, cell_y, noise_gamma, shunt_parameters, y_matrix
+from zandla_rf import (
+    cell_parameters,
+    cell_y,
+    gate_bias_parameters,
+    gate_bias_y,
+    noise_gamma,
+    shunt_parameters,
+    y_matrix,
+)
 
 FREQUENCY = np.linspace(0.25e9, 12e9, 48)
 CELL = {
@@ -93,3 +101,52 @@ def test_shunt_garbled_fails():
         shunt_parameters(np.array([1e8]), np.array([0.02]))
     with pytest.raises(ValueError):
         shunt_parameters(np.array([1e8, 2e9]), np.array([0.02, np.inf]))
+
+
+# VGB
+
+GATE_BIAS_FREQUENCY = np.logspace(6, np.log10(5e9), 75)
+GATE_BIAS = {"capacitance": 200e-12, "conductance": 0.0198, "loop_frequency": 63e6, "loop_quality": 0.54}
+
+
+def test_gate_bias_known_answer():
+    # 200 pF and 50.5 ohm at DC; at f0 the loop's share is -j Q G
+    admittance = gate_bias_y(GATE_BIAS_FREQUENCY, GATE_BIAS)
+    assert gate_bias_y([1.0], GATE_BIAS)[0].real == pytest.approx(0.0198)
+    assert gate_bias_y([63e6], GATE_BIAS)[0] == pytest.approx(
+        2j * np.pi * 63e6 * 200e-12 - 0.54j * 0.0198)
+    fitted = gate_bias_parameters(GATE_BIAS_FREQUENCY, admittance)
+    for name, value in GATE_BIAS.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_gate_bias_in_reverse_order():
+    admittance = gate_bias_y(GATE_BIAS_FREQUENCY, GATE_BIAS)
+    fitted = gate_bias_parameters(GATE_BIAS_FREQUENCY[::-1], admittance[::-1])
+    assert fitted["loop_frequency"] == pytest.approx(63e6, rel=1e-4)
+
+
+def test_gate_bias_garbled_fails():
+    admittance = gate_bias_y(GATE_BIAS_FREQUENCY, GATE_BIAS)
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY, np.conj(admittance))
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY, -admittance)
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY[:-1], admittance)
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY[:5], admittance[:5])
+    broken = admittance.copy()
+    broken[20] = np.nan
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY, broken)
+
+
+def test_gate_bias_outside_its_form_fails():
+    # a conductance that never rolls off, then a step the form cannot follow
+    flat = 0.02 + 2j * np.pi * GATE_BIAS_FREQUENCY * 200e-12
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY, flat)
+    stepped = gate_bias_y(GATE_BIAS_FREQUENCY, GATE_BIAS) * np.where(GATE_BIAS_FREQUENCY > 1e8, 1.3, 1.0)
+    with pytest.raises(ValueError):
+        gate_bias_parameters(GATE_BIAS_FREQUENCY, stepped)

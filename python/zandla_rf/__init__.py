@@ -11,7 +11,15 @@ from .figures import (
     value_at,
 )
 from .linearity import available_dbm, power_dbm, taylor_terms, tone_amplitudes, two_tone_intercept
-from .model_fit import cell_parameters, cell_y, noise_gamma, shunt_parameters, y_matrix
+from .model_fit import (
+    cell_parameters,
+    cell_y,
+    gate_bias_parameters,
+    gate_bias_y,
+    noise_gamma,
+    shunt_parameters,
+    y_matrix,
+)
 from .noise import noise_figure_db, noise_shares, read_noise_contributions, read_noise_raw
 from .raw import read_raw, read_raw_table
 from .search import crossing, sar_code
@@ -26,6 +34,8 @@ __all__ = [
     "cell_parameters",
     "cell_y",
     "crossing",
+    "gate_bias_parameters",
+    "gate_bias_y",
     "largest",
     "least_k",
     "noise_figure_db",

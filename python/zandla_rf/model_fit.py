@@ -168,3 +168,51 @@ def shunt_parameters(frequency, admittance):
     if not conductance > 0:
         raise ValueError(f"conductance {conductance:g} S is not positive")
     return conductance, capacitance
+
+
+def gate_bias_y(frequency, parameters):
+    """Admittance of VGB to ground that gate_bias_parameters describes."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    ratio = 1j * omega / (2 * np.pi * parameters["loop_frequency"])
+    return (1j * omega * parameters["capacitance"]
+            + parameters["conductance"] / (1 + ratio / parameters["loop_quality"] + ratio ** 2))
+
+
+def gate_bias_parameters(frequency, admittance, tolerance=0.05):
+    """Elements of VGB's admittance to ground, TERM_G apart.
+
+    The decoupling is a capacitance C. The bias block drives VGB with a
+    conductance G that its follower loop loses above the loop's natural
+    frequency f0, as a second-order low-pass of quality Q:
+    Y = j w C + G / (1 + j (f / f0) / Q - (f / f0)^2). The fit is on the
+    relative error, and fails if any point is off by more than tolerance.
+    """
+    frequency, admittance = paired(frequency, admittance, "frequency", "admittance", complex)
+    order = np.argsort(frequency)
+    frequency, admittance = frequency[order], admittance[order]
+    if frequency[0] <= 0 or frequency.size < 8:
+        raise ValueError(f"need 8 positive frequencies or more, got {frequency.size} from {frequency[0]:g} Hz")
+
+    # starts: G at the lowest frequency, C at the highest, f0 where G has halved
+    conductance = float(admittance[0].real)
+    capacitance = float(admittance[-1].imag / (2 * np.pi * frequency[-1]))
+    if not (conductance > 0 and capacitance > 0):
+        raise ValueError(f"VGB shows {conductance:g} S and {capacitance:g} F, both must be positive")
+    halved = np.nonzero(admittance.real < conductance / 2)[0]
+    if halved.size == 0:
+        raise ValueError("the bias block's conductance does not roll off within the sweep")
+    start = np.array([capacitance, conductance, frequency[halved[0]], 0.7])
+    names = ("capacitance", "conductance", "loop_frequency", "loop_quality")
+
+    def residual(scaled):
+        error = gate_bias_y(frequency, dict(zip(names, scaled * start))) / admittance - 1
+        return np.concatenate((error.real, error.imag))
+
+    result = least_squares(residual, np.ones(4), bounds=(1e-6, np.inf), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not result.success:
+        raise ValueError(f"VGB fit did not converge: {result.message}")
+    parameters = {name: float(value) for name, value in zip(names, result.x * start)}
+    worst = float(np.max(np.abs(gate_bias_y(frequency, parameters) / admittance - 1)))
+    if worst > tolerance:
+        raise ValueError(f"VGB fit is off by {100 * worst:.1f}% at worst, more than {100 * tolerance:g}%")
+    return parameters
