@@ -7,21 +7,21 @@
 
 .subckt zandla_model rfin rfout
 
-* design values of spice/lines.spice, kept here on purpose: a slip in the circuit
-* then shows up as a gain difference against the transistors
+* design values of spice/lines.spice (lsec, lend, qline and the choke), kept here on
+* purpose: a slip in the circuit then shows up as a gain difference against the transistors
 .param section = 1.9n
-.param gate_end_section = {0.85*section}
-.param drain_end_section = {0.85*section}
+.param end_section = {0.85*section}
+.param port_section = {section/2}
 .param line_quality = 10
 .param quality_frequency = 5g
 .param choke_inductance = 1u
 .param choke_resistance = 1
 
 * gate line
-Ngate1 rfin g1 line inductance={section/2}
+Ngate1 rfin g1 line inductance={port_section}
 Ngate2 g1 g2 line inductance={section}
 Ngate3 g2 g3 line inductance={section}
-Ngate4 g3 gend line inductance={gate_end_section}
+Ngate4 g3 gend line inductance={end_section}
 
 * gain cells
 Ncell1 g1 d1 cell
@@ -29,10 +29,10 @@ Ncell2 g2 d2 cell
 Ncell3 g3 d3 cell
 
 * drain line and its padding
-Ndrain1 dend d1 line inductance={drain_end_section}
+Ndrain1 dend d1 line inductance={end_section}
 Ndrain2 d1 d2 line inductance={section}
 Ndrain3 d2 d3 line inductance={section}
-Ndrain4 d3 rfout line inductance={section/2}
+Ndrain4 d3 rfout line inductance={port_section}
 Cpad1 d1 0 {pad_capacitance}
 Cpad2 d2 0 {pad_capacitance}
 Cpad3 d3 0 {pad_capacitance}
