@@ -59,6 +59,13 @@ write tones{index}.raw v(p2)
 
 def main():
     env, folder = environment("iip3_record")
+
+    # the tree as the run starts, since a run takes many minutes
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+
     codes, _ = searched_codes(env, folder)
 
     lower, upper = [[], []], [[], []]
@@ -78,15 +85,13 @@ def main():
         fail(f"two-tone intercept: {error}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text(
         f"iip3_2g_dbm = {result['iip3_dbm']:.2f}\n"
         f"im3_slope = {result['slope']:.3f}\n"
         f"worse_side = {result['side']}\n"
+        f"lower_dbm = {result['lower_dbm']:.2f}\n"
+        f"upper_dbm = {result['upper_dbm']:.2f}\n"
         f"corner = {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
         f"codes = {codes['g']} {codes['d']}\n"
         f"tones_ghz = {TONES[0] / 1e9:g} {TONES[1] / 1e9:g}\n"

@@ -14,7 +14,7 @@ $(MODEL_OSDI): model/zandla_model.va
 	mkdir -p $(dir $@)
 	$(OPENVAF) --target_cpu generic $< -o $@
 
-# Two tones through the transistor netlist at typical, outside CI (about 15 CPU minutes of one core)
+# Two tones through the transistor netlist at typical, outside CI (about 18 CPU minutes of one core)
 IIP3_RECORD := $(BUILD)/model/iip3_record.txt
 
 iip3-record: all
