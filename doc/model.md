@@ -1,8 +1,8 @@
 # Behavioural model
 
-The model is zandla as the architecture draws it: three gain cells on a gate line and a drain line, the drain choke, and the two terminations at their trimmed codes. The cell, the line section, the choke and the termination are Verilog-A modules in model/zandla_model.va, which `make model` compiles with OpenVAF into build/model/zandla_model.osdi. OpenVAF builds each module on its own and has no module instances, so model/zandla_model.spice wires them into the subcircuit `zandla_model rfin rfout`. Decks load the library with `pre_osdi` in their control block.
+The model is zandla as the architecture draws it: three gain cells on a gate line and a drain line, the drain choke, the two terminations at their trimmed codes, and VGB, into which TERM_G returns. The cell, the line section, the choke, the termination and the gate bias (what VGB sees besides TERM_G) are Verilog-A modules in model/zandla_model.va, which `make model` compiles with OpenVAF into build/model/zandla_model.osdi. OpenVAF builds each module on its own and has no module instances, so model/zandla_model.spice wires them into the subcircuit `zandla_model rfin rfout`. Decks load the library with `pre_osdi` in their control block.
 
-Every voltage in the model is small-signal about the bias, so VGB and VDD are its ground and the ports need no DC blocks.
+Every voltage in the model is small-signal about the bias, so VDD and VSS are its ground. VGB is a node of its own, because TERM_G's square term drives difference-frequency current into it.
 
 ## Gain cell
 
@@ -25,37 +25,53 @@ where the zero time a and the pole time b together stand for the channel's delay
 
 ## Lines, choke and terminations
 
-The line sections are 1.9 nH with half sections at the ports and 0.85 of a section at the terminations, each with the series resistance that gives Q = 10 at 5 GHz. The choke is 1 uH with 1 ohm in series and the parallel resistance for the same Q. These are the design's values and are written into the model netlist rather than read from spice/lines.spice, so a slip in the circuit shows up as a difference between the model and the transistors. The drain line's padding is one kit cap_cmim of the size that spice/lines.spice gives, simulated at the corner. Each termination is a conductance (at 100 MHz) and a capacitance (at 2 GHz) read in the amplifier from the line current into its end, at the code that the bench's own search finds. Its triode units add a square and a cubic term to its current, i = g v + g2 v^2 + g3 v^3, which come from a DC sweep of the termination alone at the same code, about its line end's potential (degree-5 fit over +- 60 mV).
+The line sections are 1.9 nH with half sections at the ports and 0.85 of a section at the terminations, each with the series resistance that gives Q = 10 at 5 GHz. The choke is 1 uH with 1 ohm in series and the parallel resistance for the same Q. These are the design's values. They are written as parameters at the head of the model netlist rather than read from spice/lines.spice, so a slip in the circuit shows up as a difference between the model and the transistors, and new lines must be copied there by hand. The drain line's padding is one kit cap_cmim of the size that spice/lines.spice gives, simulated at the corner. Each termination is a conductance (at 100 MHz) and a capacitance (at 2 GHz) read in the amplifier from the line current into its end, at the code that the bench's own search finds. Its triode units add a square and a cubic term to its current, i = g v + g2 v^2 + g3 v^3, which come from a DC sweep of the termination alone at the same code, about its line end's potential (degree-5 fit over +- 60 mV).
+
+## VGB
+
+TERM_G returns into VGB, which is decoupled by 200 pF and driven by the bias block's follower loop. The model gives VGB an admittance to ground of
+
+    Y = j w C + G / (1 + j (f / f0) / Q - (f / f0)^2)
+
+where C is the decoupling and G the bias block's output conductance, which its loop loses above the natural frequency f0. Y is read in the amplifier at the searched codes from 1 MHz to 5 GHz. A current is driven into VGB, and TERM_G's own current into VGB (the line current into its end) is added to it, so that the sum over VGB leaves TERM_G out. The fit is on the relative error, and the bench fails if any point is off by more than 5%. The gate bias makes no noise, since the decoupling shorts the bias block's noise in the band.
+
+At tt VGB is 50.5 ohm at 1 MHz, 46 ohm at 21 MHz and 25 ohm at 42 MHz, and above 100 MHz the decoupling alone. An .ac of the bias block, the decoupling, TERM_G's well and the trim DACs alone, at the same operating point, agreed with the reading in the amplifier within 0.25% from 100 kHz to 20 GHz.
 
 ## The model bench
 
-`model` is a command bench in signoff/zandla.toml. At each corner it runs the trim searches by operating points as the search bench does, reads both terminations and the bias at those codes, sweeps each termination alone at its code, and simulates one extracted da_cell at that bias (gate at VGB, drain at the middle cell's DC level, cascode gate at VDD through 1 kohm) for its Y-parameters, noise and DC transfer. It then runs the model's S-parameters and noise, and a two-tone transient of the model with tones at 1.99 and 2.01 GHz, at four levels 40 to 25 dB below the intercept that the fitted cubic predicts. The intercept is that of the worse product, and the bench fails unless every product rises 3 +- 0.3 dB per dB. Last it runs the transistor netlist of the whole IP at the same codes, with the logic's outputs held, for S21 and the noise figure.
+`model` is a command bench in signoff/zandla.toml. At each corner it runs the trim searches by operating points as the search bench does, reads both terminations, VGB and the bias at those codes, sweeps each termination alone at its code, and simulates one extracted da_cell at that bias (gate at VGB, drain at the middle cell's DC level, cascode gate at VDD through 1 kohm) for its Y-parameters, noise and DC transfer. It then runs the model's S-parameters and noise, and a two-tone transient of the model with tones at 2.00 and 2.04 GHz, at four levels 40 to 25 dB below the intercept that the fitted cubic predicts. The ports carry the transistor benches' 1 nF DC blocks, since the difference frequency sees them. The window is 25 ns, after 400 ns in which the choke (about 40 ns with TERM_D and the load) and the DC blocks (about 150 ns through TERM_G and VGB) settle, in steps of 1 ps. The intercept is that of the worse product, and the bench fails unless every product rises 3 +- 0.3 dB per dB. A second transient reads the model as `make iip3-record` reads the transistors (below). Last it runs the transistor netlist of the whole IP at the same codes, with the logic's outputs held, for S21 and the noise figure.
 
-It takes 80 to 115 CPU seconds a corner. The figures below come from `make signoff` on commit b5acf63, with the drawn leaves extracted.
+It takes 136 to 159 CPU seconds a corner. The figures below come from `signoff sim signoff/zandla.toml model --corner CORNER --samples 0` on commit 85961e9 (2026-12-24), with the drawn leaves extracted and the gain cells on the kit's RF model (rfmode = 1).
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21 at 2 GHz, model (dB) | 9.86 | 10.67 | 9.22 | 10.75 |
-| S21 at 2 GHz, transistors (dB) | 9.81 | 10.69 | 9.22 | 10.66 |
-| model.s21_err_db | 0.047 | 0.021 | 0.001 | 0.097 |
-| model.iip3_2g_dbm | 0.68 | -0.65 | 1.24 | 1.23 |
-| product slope (dB/dB) | 3.00 | 3.01 | 3.01 | 3.00 |
-| 3-dB band, model (GHz) | 8.71 | 8.64 | 8.63 | 8.73 |
-| 3-dB band, transistors (GHz) | 8.94 | 8.90 | 8.76 | 9.07 |
-| NF at 3 GHz, model (dB) | 3.36 | 2.60 | 3.88 | 2.70 |
-| NF at 3 GHz, transistors (dB) | 3.27 | 2.53 | 3.80 | 2.60 |
+| S21 at 2 GHz, model (dB) | 10.42 | 11.22 | 9.76 | 11.32 |
+| S21 at 2 GHz, transistors (dB) | 10.48 | 11.33 | 9.87 | 11.33 |
+| model.s21_err_db | 0.059 | 0.111 | 0.105 | 0.008 |
+| model.iip3_2g_dbm | 0.46 | -0.93 | 0.92 | 1.09 |
+| product slope (dB/dB) | 2.99 | 3.00 | 3.01 | 3.00 |
+| IIP3, read as the record reads (dBm) | 0.29 | -1.14 | 0.70 | 1.03 |
+| 3-dB band, model (GHz) | 9.66 | 9.51 | 9.46 | 9.76 |
+| 3-dB band, transistors (GHz) | 9.82 | 9.68 | 9.57 | 10.05 |
+| NF at 3 GHz, model (dB) | 3.60 | 2.83 | 4.13 | 2.90 |
+| NF at 3 GHz, transistors (dB) | 3.54 | 2.79 | 4.08 | 2.84 |
+| VGB decoupling C (pF) | 199.8 | 219.8 | 220.0 | 179.6 |
+| VGB conductance G (mS) | 19.8 | 18.1 | 15.5 | 26.5 |
+| VGB loop f0 (MHz), Q | 62.9, 0.54 | 95.9, 0.54 | 65.6, 0.54 | 64.0, 0.54 |
+| VGB fit, worst error (%) | 1.3 | 1.4 | 1.4 | 1.9 |
 
-The model's band edge is 0.13 to 0.34 GHz below the transistors'. At tt the two S21 curves agree within 0.2 dB up to 8 GHz, and the model's cutoff comes a little early.
+The model's band edge is 0.11 to 0.29 GHz below the transistors'. The two S21 curves agree within 0.12 dB up to 6 GHz at every corner, and within 0.25 dB up to 8 GHz. The cell's form follows the RF model's gate resistance and non-quasi-static charge without a change: on the bench's own Y-parameters at tt and ss_hot the fit holds Y11 within 0.5% and Y21 within 0.6% from 0.25 to 12 GHz.
 
 ## IIP3 of the transistors
 
-`make iip3-record` runs two tones at 2.00 and 2.04 GHz through the transistor netlist of the whole IP at typical, with the searched codes held, and writes the intercept to build/model/iip3_record.txt. It takes about 10 CPU minutes, which is too long for CI. The tones are -36, -31 and -26 dBm each, because from -26 dBm up the products rise only 2.5 dB per dB as the fifth-order term starts to cancel the cubic one.
+`make iip3-record` runs the same two tones through the transistor netlist of the whole IP at typical, with the searched codes held, and writes the intercept of both products to build/model/iip3_record.txt. It takes about 18 CPU minutes, which is too long for CI, and it can afford only 30 ns of settling, in steps of 4 ps. The tones are -36, -31 and -26 dBm each, because from -26 dBm up the products rise only 2.5 dB per dB as the fifth-order term starts to cancel the cubic one. The model bench reads the model in exactly that way (the same levels, settling, step, window and DC blocks), so the two compare like for like.
 
-| figure | transistors | model |
-|---|---|---|
-| IIP3 at 2 GHz, tt (dBm) | 0.56 | 0.68 |
-| product slope (dB/dB) | 2.91 | 3.00 |
+| figure | transistors | model, read as the record | model, settled |
+|---|---|---|---|
+| IIP3 at 2 GHz, tt, upper product (dBm) | 0.13 | 0.29 | 0.46 |
+| IIP3 at 2 GHz, tt, lower product (dBm) | 1.05 | 1.05 | 0.64 |
+| product slope (dB/dB) | 2.93 | 2.97 | 2.99 |
 
-The record was run on commit b5acf63 beside that `make signoff`, with only doc/ and tools/ changed in the working tree, and took 685 CPU seconds. Its intercept is the mean over the three levels, which read +0.32, +0.53 and +0.81 dBm from the lowest up.
+The transistor figures are from `make iip3-record` on commit 8aabbb1 (2026-12-24), which took 1080 CPU seconds. Its upper product, the worse one, gave +0.13 dBm as the mean of -0.03, +0.07 and +0.35 dBm from the lowest level up. The model figures are from the model bench at tt above. After only 30 ns the choke and the DC blocks have not settled, and on the model that reads the lower product 0.4 dB high and the upper one 0.17 dB low. Moving the transistors' figure by the model's difference puts their settled intercept near +0.3 dBm, which has not been simulated.
 
-Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +3.1 dBm with the terminations linear, +2.4 dBm without the cells' square term, +2.5 dBm without the terminations' square terms, and +0.7 dBm with all of them (the model bench's tone deck rerun with those parameters at zero). A model with the cells' cubic term alone read 2.3 dB above the transistors. The single cell on its own follows its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
+Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +2.6 dBm with the terminations linear, +2.2 dBm without the cells' square term, +2.2 dBm without the terminations' square terms, +2.4 dBm with the cells' cubic term alone, and +0.46 dBm with all of them. With VGB held as an ideal ground it reads +0.31 dBm, so at 40 MHz VGB's impedance moves the intercept by 0.15 dB. These come from the model bench's settled tone deck rerun with those parameters at zero (fit of the tt run above). On the kit's plain MOS model (commit b5acf63) the single cell followed its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
