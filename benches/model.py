@@ -43,7 +43,7 @@ CELL_FREQUENCIES = "lin 48 0.25g 12g"
 GATE_BIAS_FREQUENCIES = "dec 20 1meg 5g"
 
 # Two tones 40 MHz apart, for this bench and make iip3-record alike. The record runs the
-# transistors for minutes a level, and at 40 MHz a window of 25 ns holds whole cycles of both
+# transistors for about six CPU minutes a level, and at 40 MHz a window of 25 ns holds whole cycles of both
 # tones and both products, where 20 MHz would need 50 ns. The choke settles with TERM_D and
 # the load in about 40 ns, and the ports' DC blocks through TERM_G and VGB in about 150 ns, so
 # the model waits 400 ns. The record cannot afford that and waits 30 ns with a coarser step;
@@ -83,8 +83,8 @@ def complex_columns(path, names):
 
 def termination_deck(env, control_g, control_d):
     # Terminations: line current into each end over the voltage across it, as the rf bench
-    # reads them. VGB: a current driven into it, with TERM_G's own current into VGB (the
-    # line current into its end) added, over VGB, so TERM_G is left out of VGB's admittance.
+    # reads them. VGB's admittance: a current driven into VGB plus TERM_G's own current into
+    # it (the line current into its end), over VGB, which leaves TERM_G out.
     return f"""* zandla model bench: bias, terminations and VGB at the searched codes
 {circuit(env, "ctlg", "ctld")}
 Vctlg ctlg 0 {control_g:.6f}
