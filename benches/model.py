@@ -43,11 +43,12 @@ CELL_FREQUENCIES = "lin 48 0.25g 12g"
 GATE_BIAS_FREQUENCIES = "dec 20 1meg 5g"
 
 # Two tones 40 MHz apart, for this bench and make iip3-record alike. The record runs the
-# transistors for about six CPU minutes a level, and at 40 MHz a window of 25 ns holds whole cycles of both
-# tones and both products, where 20 MHz would need 50 ns. The choke settles with TERM_D and
-# the load in about 40 ns, and the ports' DC blocks through TERM_G and VGB in about 150 ns, so
-# the model waits 400 ns. The record cannot afford that and waits 30 ns with a coarser step;
-# the model repeats that reading at the record's levels, so that the two compare like for like.
+# transistors for about six CPU minutes a level, and at 40 MHz a window of 25 ns holds whole
+# cycles of both tones and both products, where 20 MHz would need 50 ns. The choke settles
+# with TERM_D and the load in about 40 ns, and the ports' DC blocks through TERM_G and VGB in
+# about 150 ns, so the model waits 400 ns. The record cannot afford that and waits 30 ns with
+# a coarser step; the model repeats that reading at the record's levels, so that the two
+# compare like for like.
 TONES = (2.00e9, 2.04e9)
 PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 WINDOW = 25e-9
