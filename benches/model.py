@@ -203,11 +203,13 @@ def cell_deck(env, bias):
     return f"""* zandla model bench: one gain cell at the amplifier's bias
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/da_core.spice
 .option method=gear reltol=1e-4
 .options sparse
 
-* the drain is held through 1 ohm, across which its noise current is read
-Xcell g d vcas 0 da_cell
+* the cell with its gate wiring and load estimates, as the amplifier holds it; the drain is
+* held through 1 ohm, across which its noise current is read
+Xcell g d vcas 0 gain_cell
 Vg g 0 dc {vgb:.6f} ac 1
 Vd dsrc 0 dc {drain:.6f} ac 0
 Rsense dsrc d 1 noisy=0
@@ -310,13 +312,14 @@ pre_osdi {OSDI}
 """
 
 
-def port_block():
+def port_blocks():
     # the ports' DC blocks of the transistor benches, which the tones' difference frequency sees
     text = (ROOT / "benches/bench_common.spice").read_text()
-    blocks = re.findall(r"^Cb[12]\s+p[12]\s+rf(?:in|out)\s+(\S+)\s*$", text, re.M)
-    if len(blocks) != 2 or blocks[0] != blocks[1]:
-        fail(f"bench_common.spice holds port DC blocks {blocks}, not two equal ones")
-    return blocks[0]
+    blocks = [re.findall(rf"^Cb{port}\s+p{port}\s+{pin}\s+(\S+)\s*$", text, re.M)
+              for port, pin in ((1, "rfin"), (2, "rfout"))]
+    if any(len(found) != 1 for found in blocks):
+        fail(f"bench_common.spice holds port DC blocks {blocks}, not one at each port")
+    return blocks[0][0], blocks[1][0]
 
 
 def source_amplitude(level_dbm):
@@ -329,15 +332,15 @@ def source_amplitude(level_dbm):
 
 def model_tone_deck(env, parameters, levels, settle, step, name):
     # one copy of the model for each level, so a single run serves them all
-    block = port_block()
+    input_block, output_block = port_blocks()
     copies = []
     for index, amplitude in enumerate(source_amplitude(levels)):
         copies.append(f"""Vlow{index} s{index} m{index} dc 0 sin(0 {amplitude:.6g} {TONES[0]:g})
 Vhigh{index} m{index} 0 dc 0 sin(0 {amplitude:.6g} {TONES[1]:g})
 Rs{index} s{index} p{index} 50
-Cin{index} p{index} in{index} {block}
+Cin{index} p{index} in{index} {input_block}
 Xmodel{index} in{index} out{index} zandla_model
-Cout{index} out{index} load{index} {block}
+Cout{index} out{index} load{index} {output_block}
 Rl{index} load{index} 0 50""")
     saved = " ".join(f"v(load{index})" for index in range(len(levels)))
     return f"""* zandla model bench: two tones at 2 GHz

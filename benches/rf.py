@@ -39,7 +39,7 @@ TRIM_STOP = 3.9e-6
 NOISE_GROUPS = {
     "term_g": ["*.xcore.xg.*"],
     "term_d": ["*.xcore.xd.*"],
-    "cells": ["*.xcore.x1.*", "*.xcore.x2.*", "*.xcore.x3.*", "*.xcore.rw*"],
+    "cells": ["*.xcore.x1.*", "*.xcore.x2.*", "*.xcore.x3.*"],
     "lines": ["*.xgl.*", "*.xdl.*", "*.xch.*"],
     "source": ["rs1"],
     "other": ["*"],

@@ -9,7 +9,7 @@
 
 * design values of spice/lines.spice (lsec, lend, qline and the choke), kept here on
 * purpose: a slip in the circuit then shows up as a gain difference against the transistors
-.param section = 1.9n
+.param section = 1.7n
 .param end_section = {0.85*section}
 .param port_section = {section/2}
 .param line_quality = 10

@@ -11,22 +11,18 @@
 * channel, and the RF model gives Magic's 35 fingers 1.97 ohm, so each gate takes the difference.
 .param cell_gate_wiring = 0.85
 
+* Gain cell with its estimates
+.subckt gain_cell g d vcas vss
+Rw g c {cell_gate_wiring}
+X1 c d vcas vss da_cell
+Cg c vss {cell_gate_load}
+Cd d vss {cell_drain_load}
+.ends gain_cell
+
 .subckt da_core g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd vss
-X1 c1 d1 vcas vss da_cell
-X2 c2 d2 vcas vss da_cell
-X3 c3 d3 vcas vss da_cell
-
-* estimates
-Rw1 g1 c1 {cell_gate_wiring}
-Rw2 g2 c2 {cell_gate_wiring}
-Rw3 g3 c3 {cell_gate_wiring}
-Cg1 c1 vss {cell_gate_load}
-Cg2 c2 vss {cell_gate_load}
-Cg3 c3 vss {cell_gate_load}
-Cd1 d1 vss {cell_drain_load}
-Cd2 d2 vss {cell_drain_load}
-Cd3 d3 vss {cell_drain_load}
-
+X1 g1 d1 vcas vss gain_cell
+X2 g2 d2 vcas vss gain_cell
+X3 g3 d3 vcas vss gain_cell
 Xg gend vgb ctlg rg rr vgb vdd vss term_gate
 Xd dend vdd ctld rt rd vss term_drain
 .ends da_core
