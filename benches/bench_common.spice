@@ -1,8 +1,13 @@
 * Bench around zandla: supply, reference current, gain control, trim references, clock, ports
 
+* The bench's currents follow its supply. A deck that ramps VDD from zero in 200 ns sets
+* ramp_start = 0, so its first operating point has every source at zero: with full currents
+* into unpowered nodes KLU lost that operating point at ss_cold.
+.param ramp_start = 1
+
 * IREF from the supply, so the supply power counts it
 Rdd vdd_s vdd 0.1
-Iref vdd iref 100u
+Iref vdd iref dc 100u pwl(0 {100u*ramp_start} 200n 100u)
 Vcas vcas_s 0 {vdd}
 Rcas vcas_s vcas 1k
 
@@ -16,7 +21,7 @@ Rcas vcas_s vcas 1k
 * of error there moves the trimmed termination by 4% (gate) or 2% (drain).
 Brr rr_s 0 V=v(vgb)-0.0125
 Rrr rr_s rr 0.1
-Irg 0 rg 127u
+Irg 0 rg dc 127u pwl(0 {127u*ramp_start} 200n 127u)
 Brefg refg_s 0 V=v(vgb)+0.0125
 Rrefg refg_s refg 10
 
@@ -26,7 +31,7 @@ Rrefg refg_s refg 10
 * so the replica is centred 10 mV below VDD.
 Brt rt_s 0 V=v(vdd)+0.015
 Rrt rt_s rt 0.1
-Ird rd 0 250u
+Ird rd 0 dc 250u pwl(0 {250u*ramp_start} 200n 250u)
 Brefd refd_s 0 V=v(vdd)-0.035
 Rrefd refd_s refd 10
 

@@ -19,6 +19,7 @@ from zandla_rf import (
     noise_figure_db,
     noise_shares,
     read_noise_raw,
+    read_forward,
     read_raw_table,
     read_s_network,
     read_table,
@@ -62,6 +63,7 @@ def trim_deck(env):
 * steps, in 13,354 time points against 31,663.
 .options klu
 .option reltol=1e-3
+.param ramp_start = 0
 Vdd vdd_s 0 pwl(0 0 200n {{vdd}})
 Rrst vdd rst_n 10k
 Vs1 s1 0 0
@@ -156,7 +158,7 @@ wrdata reset_port2.txt v(p1) v(p2)
 """
 
 
-def ac_deck(env, levels, curves):
+def ac_deck(env, levels, corner):
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     return f"""* zandla rf bench: S-parameters and noise at the trimmed codes
@@ -186,21 +188,52 @@ let rterm_d = 1/real(yd)
 meas ac rterm_g_100m find rterm_g at=100meg
 meas ac rterm_d_100m find rterm_d at=100meg
 
-alter Vs1 acmag = 0
+{reverse_and_noise(vdd) if corner else "* mismatch samples: no row of theirs needs port 2, noise or curves"}
+.endc
+.end
+""", temp
+
+
+def reverse_and_noise(vdd):
+    return f"""alter Vs1 acmag = 0
 alter Vs2 acmag = 1
 ac dec 40 1meg 20g
 wrdata port2.txt v(p1) v(p2)
 
 alter Vs2 acmag = 0
 alter Vs1 acmag = 1
-{sweep_vcas(vdd) if curves else "* gain control curve: nominal runs only"}
+{sweep_vcas(vdd)}
 noise v(p2) Vs1 lin 60 0.1g 6g 1
 setplot previous
 set filetype=ascii
-write noise.raw
-.endc
-.end
-""", temp
+write noise.raw"""
+
+
+def two_port(folder, temp):
+    """Reverse transfer, stability and noise, with a Touchstone file of the run."""
+    network = read_s_network(folder / "port1.txt", folder / "port2.txt")
+    network.write_touchstone(str(folder / f"zandla_{folder.name}"))
+    s22_db = 20 * np.log10(np.abs(network.s[:, 1, 1]))
+    k_min, delta_max = least_k(network, STABILITY_BAND)
+
+    noise_frequency, output_noise, contributions = read_noise_raw(folder / "noise.raw")
+    names, table = read_raw_table(folder / "noise.raw")
+    if names.count("inoise_spectrum") != 1:
+        sys.exit("rf: noise.raw holds no single inoise_spectrum")
+    input_noise = table[:, names.index("inoise_spectrum")]
+    nf_db = noise_figure_db(value_at(noise_frequency, input_noise, 3e9), temp + 273.15)
+    shares = noise_shares(noise_frequency, output_noise, contributions, NOISE_GROUPS, 3e9)
+
+    figures = {
+        "s22_max_db": largest(network.f, s22_db, PASSBAND),
+        "nf_3g_db": float(nf_db),
+        "k_min": k_min,
+        "delta_max": delta_max,
+        "mu_min": least_mu(network, STABILITY_BAND),
+    }
+    for group, share in shares.items():
+        figures[f"noise_{group}_pct"] = 100 * share
+    return figures
 
 
 def datasheet_curves(env, folder, frequency):
@@ -231,12 +264,14 @@ def datasheet_curves(env, folder, frequency):
 def main():
     env, folder = environment(BENCH)
     vdd = float(env["SIGNOFF_VDD"])
-    # datasheet curves (gain control, reset codes) at the corners, not for each mismatch sample
-    curves = not env.get("SIGNOFF_SEED")
+    # Reverse transfer, noise and the datasheet's curves at the corners alone: the mismatch
+    # samples' rows take only the forward transfer and the terminations.
+    corner = not env.get("SIGNOFF_SEED")
 
     # Trim from reset with the cells off the RF model, which costs the transient a third more CPU and
     # moves no code (startup trims on the RF model and prints its codes at every corner)
-    log = ngspice(BENCH, trim_deck(cell_basis(env, folder, "trim", [("rfmode=1", "rfmode=0")])), folder, "trim")
+    plain = cell_basis(env, folder, "trim", [("rfmode=1", "rfmode=0")])
+    log = ngspice(BENCH, trim_deck(plain), folder, "trim")
     trim = values(BENCH, log, ["t_done", "vgb_end", *CODES, *CONTROLS])
     levels = {name: int(trim[name] > vdd / 2) for name in CODES + CONTROLS}
     code_g = sum(levels[f"code_g{bit}"] << bit for bit in range(6))
@@ -248,7 +283,7 @@ def main():
         sys.exit("rf: cmp_en still high after DONE")
 
     # small signal at the final codes
-    deck, temp = ac_deck(env, levels, curves)
+    deck, temp = ac_deck(env, levels, corner)
     log = ngspice(BENCH, deck, folder, "ac")
     ac = values(BENCH, log, [r"v\(vgb\)", r"v\(rfin\)", r"v\(rfout\)", "rterm_g_100m", "rterm_d_100m",
                              "supply_ma", "cells_ma", "choke_ma", "dac_g_ma", "dac_d_ma"])
@@ -259,34 +294,14 @@ def main():
         sys.exit(f"rf: VGB {vgb_ac:.4f} V at the ac run against "
                  f"{trim['vgb_end']:.4f} V after the trim; the two runs differ")
 
-    network = read_s_network(folder / "port1.txt", folder / "port2.txt")
-    network.write_touchstone(str(folder / f"zandla_{folder.name}"))
-    frequency = network.f
-    s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
-    s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
-    s22_db = 20 * np.log10(np.abs(network.s[:, 1, 1]))
-    k_min, delta_max = least_k(network, STABILITY_BAND)
-    mu_min = least_mu(network, STABILITY_BAND)
-
-    noise_frequency, output_noise, contributions = read_noise_raw(folder / "noise.raw")
-    names, table = read_raw_table(folder / "noise.raw")
-    if names.count("inoise_spectrum") != 1:
-        sys.exit("rf: noise.raw holds no single inoise_spectrum")
-    input_noise = table[:, names.index("inoise_spectrum")]
-    nf_db = noise_figure_db(value_at(noise_frequency, input_noise, 3e9), temp + 273.15)
-    shares = noise_shares(noise_frequency, output_noise, contributions, NOISE_GROUPS, 3e9)
-
-
+    frequency, s11, s21 = read_forward(folder / "port1.txt")
+    s21_db = 20 * np.log10(np.abs(s21))
+    s11_db = 20 * np.log10(np.abs(s11))
     figures = {
         "s21_2g_db": value_at(frequency, s21_db, 2e9),
         "bw3db_ghz": bandwidth_3db(frequency, s21_db) / 1e9,
         "s11_max_db": largest(frequency, s11_db, PASSBAND),
-        "s22_max_db": largest(frequency, s22_db, PASSBAND),
         "ripple_db": ripple(frequency, s21_db, PASSBAND),
-        "nf_3g_db": float(nf_db),
-        "k_min": k_min,
-        "delta_max": delta_max,
-        "mu_min": mu_min,
         "s21_0g1_db": value_at(frequency, s21_db, 1e8),
         "s11_low_edge_mhz": match_low_edge(frequency, s11_db) / 1e6,
         "s21_low_edge_mhz": gain_low_edge(frequency, s21_db) / 1e6,
@@ -305,10 +320,9 @@ def main():
         "iref_ma": IREF_MA,
         "rest_ma": ac["supply_ma"] - ac["cells_ma"] - ac["dac_g_ma"] - ac["dac_d_ma"] - IREF_MA,
     }
-    if curves:
+    if corner:
+        figures.update(two_port(folder, temp))
         figures.update(datasheet_curves(env, folder, frequency))
-    for group, share in shares.items():
-        figures[f"noise_{group}_pct"] = 100 * share
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     for name, value in figures.items():

@@ -7,7 +7,9 @@ zandla startup bench: power-up with reset released at once, trim, 2 GHz tone
 * KLU: Sparse 1.3 refactors about 9 times slower at ss_hot
 .options klu
 
-* supply ramps from zero; RST_N follows it, so the trim starts as soon as the logic sees it high
+* supply ramps from zero, with the bench's currents; RST_N follows it, so the trim starts as
+* soon as the logic sees it high
+.param ramp_start = 0
 Vdd vdd_s 0 pwl(0 0 200n {vdd})
 Rrst vdd rst_n 10k
 Vclk clk_s 0 pulse(0 {vdd} 5n 500p 500p 9.5n 20n)

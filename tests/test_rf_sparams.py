@@ -7,6 +7,7 @@ from zandla_rf import (
     STABILITY_BAND,
     largest,
     least_k,
+    read_forward,
     ripple,
     s_network,
     stability,
@@ -189,3 +190,28 @@ def test_k_undefined_without_reverse_path():
     network = s_network(FREQUENCY, (0.5 * ONES, 1.0 * ONES), (0 * ONES, 0.5 * ONES))
     with pytest.raises(ValueError, match="K undefined"):
         least_k(network, STABILITY_BAND)
+
+
+def forward_table(path, v1, v2):
+    # wrdata's layout: frequency, then the real and imaginary parts of each vector
+    frequency = np.array([1e8, 1e9, 2e9])
+    lines = [" frequency v(p1) v(p1) v(p2) v(p2)"]
+    for f in frequency:
+        lines.append(f" {f:.8e} {v1.real:.8e} {v1.imag:.8e} {v2.real:.8e} {v2.imag:.8e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_forward_of_a_mismatched_stage(tmp_path):
+    # V1 = 0.75 gives S11 = +0.5; V2 = -1.5j gives S21 = -3j
+    frequency, s11, s21 = read_forward(forward_table(tmp_path / "port1.txt", 0.75 + 0j, -1.5j))
+    np.testing.assert_allclose(frequency, [1e8, 1e9, 2e9])
+    np.testing.assert_allclose(s11, 0.5)
+    np.testing.assert_allclose(s21, -3j)
+
+
+def test_forward_needs_ac_data(tmp_path):
+    path = tmp_path / "port1.txt"
+    path.write_text(" frequency v(p1) v(p2)\n 1e8 0.5 0.25\n 1e9 0.5 0.25\n")
+    with pytest.raises(ValueError):
+        read_forward(path)

@@ -1,6 +1,6 @@
 """Electrical table and curves of doc/datasheet.md, from a finished `make signoff`.
 
-Reads each corner's bench logs under build/signoff/zandla/spec (rf, startup, bias, model),
+Reads each corner's bench logs under build/signoff/zandla/spec (rf, startup, bias, bound, model),
 the areas in build/signoff/zandla_core/report.json and the IIP3 record of `make iip3-record`,
 rewrites the lines between the two datasheet markers in doc/datasheet.md, and draws
 doc/s_parameters.png, doc/noise_figure.png and doc/gain_control.png. The run is named on
@@ -42,18 +42,27 @@ ROWS = [
     ("gain ripple 0.1 to 6 GHz, at the reset codes", "rf", "reset_ripple_db", "dB", 2, "extracted"),
     ("gain at 2 GHz, at the reset codes", "rf", "reset_s21_2g_db", "dB", 2, "extracted"),
     ("3-dB bandwidth", "rf", "bw3db_ghz", "GHz", 2, "extracted"),
+    ("3-dB bandwidth, cells' gate capacitance at its upper bound", "bound", "bw3db_ghz", "GHz", 2, "extracted"),
+    ("3-dB bandwidth, cells' gate capacitance at its lower bound", "bound", "lower_bw3db_ghz", "GHz", 2,
+     "extracted"),
+    ("gain ripple, gate capacitance at its upper bound", "bound", "ripple_db", "dB", 2, "extracted"),
+    ("gain ripple, gate capacitance at its lower bound", "bound", "lower_ripple_db", "dB", 2, "extracted"),
     ("S11, worst 0.1 to 6 GHz, trimmed", "rf", "s11_max_db", "dB", 1, "extracted"),
     ("S11, worst 0.1 to 6 GHz, at the reset codes", "rf", "reset_s11_max_db", "dB", 1, "extracted"),
     ("S22, worst 0.1 to 6 GHz, trimmed", "rf", "s22_max_db", "dB", 1, "extracted"),
     ("noise figure at 3 GHz", "rf", "nf_3g_db", "dB", 2, "extracted"),
     ("stability factor K, least 1 MHz to 20 GHz", "rf", "k_min", "", 2, "extracted"),
+    ("stability factor mu, least 1 MHz to 20 GHz", "rf", "mu_min", "", 3, "extracted"),
+    ("S11 at or below -10 dB from", "rf", "s11_low_edge_mhz", "MHz", 1, "extracted"),
+    ("S21 within 0.75 dB of its band's centre from", "rf", "s21_low_edge_mhz", "MHz", 1, "extracted"),
+    ("RFIN DC level", "rf", "rfin_dc_v", "V", 3, "extracted"),
+    ("RFOUT DC level", "rf", "rfout_dc_v", "V", 3, "extracted"),
     ("TERM_G after the trim, against 50 ohm", "rf", "term_g_err_pct", "%", 2, "extracted"),
     ("TERM_D after the trim, against 50 ohm", "rf", "term_d_err_pct", "%", 2, "extracted"),
     ("TERM_G code after the trim", "rf", "code_g", "", 0, "extracted"),
     ("TERM_D code after the trim", "rf", "code_d", "", 0, "extracted"),
     ("trim time, reset released to DONE, 50 MHz clock", "startup", "done_us", "us", 2, "extracted"),
     ("supply current", "rf", "supply_ma", "mA", 2, "extracted"),
-    ("of it through the choke", "rf", "cells_ma", "mA", 2, "extracted"),
     ("supply power after the trim", "startup", "power_mw", "mW", 2, "extracted"),
     ("cell current, each", "bias", "cell_ma", "mA", 3, "extracted"),
     ("gm/ID of the input device", "bias", "gm_id", "S/V", 1, "extracted"),
@@ -96,6 +105,53 @@ def electrical(spec_dir, run):
         out.append(f"| {what} | {low:.{digits}f} | {typ:.{digits}f} | {high:.{digits}f} | {unit} "
                    f"| {netlist} | {bench}.{name} |")
     return out
+
+
+# power by block at tt, from rf's operating point after the trim
+BLOCKS = [
+    ("gain cells, through the choke and TERM_D", "cells_ma"),
+    ("gate DAC string", "dac_g_ma"),
+    ("drain DAC string", "dac_d_ma"),
+    ("IREF, drawn from VDD by the user's source", "iref_ma"),
+    ("bias block, comparator and multiplexer", "rest_ma"),
+]
+
+
+def power_lines(spec_dir):
+    rf = bench_figures(spec_dir, "rf", "tt")
+    startup = bench_figures(spec_dir, "startup", "tt")
+    vdd = 1.2
+    out = ["", "Supply current by block at tt after the trim (rf's operating point, 1.2 V):", "",
+           "| block | current | power |", "|---|---|---|"]
+    for what, name in BLOCKS:
+        if name not in rf:
+            fail(f"rf at tt printed no {name}")
+        out.append(f"| {what} | {rf[name]:.3f} mA | {rf[name] * vdd:.2f} mW |")
+    out.append(f"| total | {rf['supply_ma']:.3f} mA | {rf['supply_ma'] * vdd:.2f} mW |")
+    out += ["", f"The startup bench's supply power at tt, averaged over 100 ns after DONE, is "
+            f"{startup['power_mw']:.2f} mW; TERM_CAL's own power is not in either figure."]
+    return out
+
+
+def trim_code_lines(spec_dir):
+    # rf trims with the cells off the RF model to save CPU, startup on it
+    same = []
+    for corner in CORNERS:
+        rf = bench_figures(spec_dir, "rf", corner)
+        startup = bench_figures(spec_dir, "startup", corner)
+        for side in ("g", "d"):
+            name = f"code_{side}"
+            if name not in rf or name not in startup:
+                fail(f"rf or startup at {corner} printed no {name}")
+        codes = [(int(bench["code_g"]), int(bench["code_d"])) for bench in (rf, startup)]
+        same.append((corner, *codes))
+    differ = [f"{corner} (rf {a}, startup {b})" for corner, a, b in same if a != b]
+    if differ:
+        return ["", "The trim's codes with the cells on the RF model (startup) differ from those without it "
+                "(rf) at " + ", ".join(differ) + "."]
+    return ["", "The trim lands on the same codes with the cells on the RF model (startup bench) as with "
+            "the cells off it (rf bench) at every corner: " +
+            ", ".join(f"{corner} {a[0]} and {a[1]}" for corner, a, _ in same) + " (gate and drain)."]
 
 
 def record_lines():
@@ -178,7 +234,8 @@ def main():
     signoff_dir = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build/signoff"
     spec_dir = signoff_dir / "zandla" / "spec"
     run = sys.argv[1]
-    out = electrical(spec_dir, run) + record_lines() + area_lines(signoff_dir / "zandla_core", run)
+    out = (electrical(spec_dir, run) + trim_code_lines(spec_dir) + power_lines(spec_dir) + record_lines()
+           + area_lines(signoff_dir / "zandla_core", run))
 
     text = DATASHEET.read_text().splitlines()
     if BEGIN not in text or END not in text:

@@ -27,7 +27,7 @@ from .model_fit import (
 from .noise import noise_figure_db, noise_shares, read_noise_contributions, read_noise_raw
 from .raw import read_raw, read_raw_table
 from .search import crossing, sar_code
-from .sparams import read_s_network, s_network
+from .sparams import read_forward, read_s_network, s_network
 from .wrdata import read_table, read_wrdata
 
 __all__ = [
@@ -50,6 +50,7 @@ __all__ = [
     "noise_gamma",
     "noise_shares",
     "power_dbm",
+    "read_forward",
     "read_noise_contributions",
     "read_noise_raw",
     "read_raw",

@@ -83,3 +83,14 @@ def read_s_network(port1_path, port2_path, nodes=("v(p1)", "v(p2)"),
         resistance,
         amplitude,
     )
+
+
+def read_forward(port1_path, nodes=("v(p1)", "v(p2)"), resistance=50.0, amplitude=1.0):
+    """S11 and S21 from the wrdata table of the run that drives port 1 alone."""
+    frequency, drive = read_wrdata(port1_path, nodes)
+    for node in nodes:
+        if not np.iscomplexobj(drive[node]):
+            raise ValueError(f"{port1_path}: {node} is real, expected ac data")
+    network = s_network(frequency, [drive[node] for node in nodes],
+                        [np.zeros_like(drive[node]) for node in nodes], resistance, amplitude)
+    return network.f, network.s[:, 0, 0], network.s[:, 1, 0]
