@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """rf bench: trim from reset with TERM_CAL co-simulated, then .ac and .noise at the final codes."""
 
+import os
 import resource
 import sys
 
@@ -266,7 +267,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     # Reverse transfer, noise and the datasheet's curves at the corners alone: the mismatch
     # samples' rows take only the forward transfer and the terminations.
-    corner = not env.get("SIGNOFF_SEED")
+    corner = not os.environ.get("SIGNOFF_SEED")
 
     # Trim from reset with the cells off the RF model, which costs the transient a third more CPU and
     # moves no code (startup trims on the RF model and prints its codes at every corner)

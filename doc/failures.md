@@ -128,3 +128,11 @@ Fix: the fingers are 8 um (280 um), which gives 38.41 mS at ss_hot, and the bias
 ## Guard contacts of 7.5 um fingers
 Under fingers of about 9 um the generator's Metal1 over the guard ring's side contacts shrank to 0.08 um2, below the 0.09 um2 minimum (M1.d).
 Fix: layout/da_cell.tcl grows that Metal1 to 0.6 um long.
+
+## Gain peak below the band
+With 1 nF at both ports S21 rose 1.5 to 1.7 dB above its 2 GHz value between 12 and 24 MHz, and S11 stayed above -10 dB up to 32 to 45 MHz (held codes at the four corners, cells on the RF model). Below the bias loop's crossover (8 to 18 MHz) VGB is held by the loop at 38 to 64 ohm, and its 200 pF grounds it only above about 30 MHz. TERM_G returns into VGB, so the gate line ended in about 100 ohm there. The port capacitors were not the cause: with 1 uF at both ports the peak stayed.
+Fix: the user's RFOUT coupling is 68 pF, which rolls the gain off below the band together with the 1 uH choke, and the benches use it. Grounding VGB down to 6 MHz would take 800 pF (0.4 mm2 more MIM), and a bias output of about 5 ohm some 200 mS of transconductance, so neither was taken. An RFIN coupling of 100 pF also flattened the peak but moved S11's edge up to 71 to 80 MHz.
+
+## Trim transient's first operating point at ss_cold
+With the narrower cells the rf bench's trim transient lost its first operating point at ss_cold under KLU (gmin and source stepping failed, node voltages in the megavolts). The supply ramps from zero, but the bench's IREF and replica currents were at their full values at time zero, driving unpowered nodes.
+Fix: the bench's currents ramp with the supply in the decks that ramp it (ramp_start in benches/bench_common.spice), so the first operating point has every source at zero.
