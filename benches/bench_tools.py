@@ -81,7 +81,8 @@ def cell_basis(env, folder, name, replacements):
     """env with SIGNOFF_NETLIST rewritten in da_cell's subcircuit alone, each (old, new) in turn.
 
     The extracted fingers carry pre_layout and rfmode as signoff gives them. The bound bench
-    moves them to pre_layout = 1, and the trim transients take the cells off the RF model.
+    moves them to pre_layout = 1; the trim transients and the searches' DC runs take the
+    cells off the RF model.
     """
     text = Path(env["SIGNOFF_NETLIST"]).read_text()
     match = re.search(r"^\.subckt da_cell .*?^\.ends\b[^\n]*", text, re.M | re.S)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""bound bench: S-parameters at the searched codes with the cells' gate capacitance at both bounds."""
+"""bound bench: forward transfer at the searched codes with the cells' gate capacitance at both bounds."""
 
 import argparse
 import resource
@@ -9,7 +9,7 @@ import numpy as np
 from bench_tools import cell_basis, environment, ngspice
 from rf import held_circuit, held_levels
 from search import searches
-from zandla_rf import PASSBAND, bandwidth_3db, largest, read_s_network, ripple, value_at
+from zandla_rf import PASSBAND, bandwidth_3db, largest, read_forward, ripple, value_at
 
 BENCH = "bound"
 
@@ -27,7 +27,8 @@ def s_deck(env, levels, basis, estimate, wiring):
     loads = "" if estimate else ".param cell_gate_load = 0\n.param cell_drain_load = 0"
     if not wiring:
         loads += "\n.param cell_gate_wiring = 0"
-    return f"""* zandla bound bench: S-parameters, cells at the {basis} bound
+    # every row of the bench is a forward figure, so port 1 alone is driven
+    return f"""* zandla bound bench: forward transfer, cells at the {basis} bound
 {held_circuit(env, levels, "{vdd}")}
 {loads}
 .control
@@ -36,10 +37,6 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1meg 20g
 wrdata {basis}_port1.txt v(p1) v(p2)
-alter Vs1 acmag = 0
-alter Vs2 acmag = 1
-ac dec 40 1meg 20g
-wrdata {basis}_port2.txt v(p1) v(p2)
 .endc
 .end
 """
@@ -49,20 +46,24 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--wiring-extracted", action="store_true",
                         help="the cells come with their wiring resistance, so the gates take no estimate of it")
-    wiring = not parser.parse_args().wiring_extracted
+    parser.add_argument("--nominal", action="store_true",
+                        help="also the extraction with the load estimate, which the rf bench gives at the corners")
+    arguments = parser.parse_args()
+    wiring = not arguments.wiring_extracted
+    bases = [basis for basis in BASES if basis != "nominal" or arguments.nominal]
     env, folder = environment(BENCH)
     _, sides = searches(BENCH, env, folder)
     codes = {side: code for side, (_, _, code) in sides.items()}
     levels = held_levels(codes)
 
     figures = {"code_g": codes["g"], "code_d": codes["d"]}
-    for basis, (replacements, estimate) in BASES.items():
+    for basis in bases:
+        replacements, estimate = BASES[basis]
         basis_env = cell_basis(env, folder, basis, replacements)
         ngspice(BENCH, s_deck(basis_env, levels, basis, estimate, wiring), folder, basis)
-        network = read_s_network(folder / f"{basis}_port1.txt", folder / f"{basis}_port2.txt")
-        frequency = network.f
-        s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
-        s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
+        frequency, s11, s21 = read_forward(folder / f"{basis}_port1.txt")
+        s21_db = 20 * np.log10(np.abs(s21))
+        s11_db = 20 * np.log10(np.abs(s11))
         prefix = "" if basis == "upper" else f"{basis}_"
         figures.update({
             f"{prefix}s21_2g_db": value_at(frequency, s21_db, 2e9),

@@ -141,8 +141,8 @@ Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
 
 
 def reset_deck(env, levels):
-    """S-parameters at the codes that reset leaves, before any trim."""
-    return f"""* zandla rf bench: S-parameters at the reset codes
+    """Forward transfer at the codes that reset leaves, before any trim."""
+    return f"""* zandla rf bench: forward transfer at the reset codes
 {held_circuit(env, levels, 0)}
 .control
 set num_threads=1
@@ -150,10 +150,6 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 1meg 20g
 wrdata reset_port1.txt v(p1) v(p2)
-alter Vs1 acmag = 0
-alter Vs2 acmag = 1
-ac dec 40 1meg 20g
-wrdata reset_port2.txt v(p1) v(p2)
 .endc
 .end
 """
@@ -249,11 +245,11 @@ def datasheet_curves(env, folder, frequency):
     np.savetxt(folder / "gain_vcas.txt", vcas_rows, fmt="%.5g", header="vcas_v s21_2g_db")
 
     ngspice(BENCH, reset_deck(env, held_levels(RESET_CODES)), folder, "reset")
-    reset_network = read_s_network(folder / "reset_port1.txt", folder / "reset_port2.txt")
-    if not np.allclose(reset_network.f, frequency):
+    reset_frequency, reset_s11, reset_s21 = read_forward(folder / "reset_port1.txt")
+    if not np.allclose(reset_frequency, frequency):
         sys.exit("rf: the reset run's frequencies are not the trimmed run's")
-    reset_s21_db = 20 * np.log10(np.abs(reset_network.s[:, 1, 0]))
-    reset_s11_db = 20 * np.log10(np.abs(reset_network.s[:, 0, 0]))
+    reset_s21_db = 20 * np.log10(np.abs(reset_s21))
+    reset_s11_db = 20 * np.log10(np.abs(reset_s11))
     return {
         "s21_2g_vcas_top_db": vcas_rows[-1][1],
         "reset_ripple_db": ripple(frequency, reset_s21_db, PASSBAND),

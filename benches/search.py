@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from bench_tools import environment, header, ngspice, termination_admittances, values
+from bench_tools import cell_basis, environment, header, ngspice, termination_admittances, values
 from zandla_rf import crossing, read_raw, sar_code
 
 BENCH = "search"
@@ -88,7 +88,9 @@ def searches(bench, env, folder):
     Gives the control sweep and, for each side, its taps, its balance along the
     sweep and the code that the search loads.
     """
-    ngspice(bench, balance_deck(env), folder, "balance")
+    # DC alone, where the RF model's gate network carries no current: the cells come off it
+    plain = cell_basis(env, folder, "balance", [("rfmode=1", "rfmode=0")])
+    ngspice(bench, balance_deck(plain), folder, "balance")
     operating = read_raw(folder / "taps.raw")
     sweep = read_raw(folder / "balance.raw")
     level = sweep.get("v(v-sweep)")

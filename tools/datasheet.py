@@ -24,7 +24,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from zandla_rf import noise_figure_db, read_raw_table, read_s_network  # noqa: E402
+from zandla_rf import noise_figure_db, read_forward, read_raw_table, read_s_network  # noqa: E402
 
 BEGIN = "<!-- electrical: written by tools/datasheet.py -->"
 END = "<!-- end of electrical -->"
@@ -184,9 +184,9 @@ def s_parameter_plot(spec_dir, png):
         shown = (network.f >= 1e8) & (network.f <= 12e9)
         for axis, (i, j) in zip(axes, [(1, 0), (0, 0), (1, 1)]):
             axis.plot(network.f[shown] / 1e9, 20 * np.log10(np.abs(network.s[shown, i, j])), label=corner)
-    reset = read_s_network(spec_dir / "rf/tt/reset_port1.txt", spec_dir / "rf/tt/reset_port2.txt")
-    shown = (reset.f >= 1e8) & (reset.f <= 12e9)
-    axes[0].plot(reset.f[shown] / 1e9, 20 * np.log10(np.abs(reset.s[shown, 1, 0])), "k:", label="tt, reset codes")
+    reset_frequency, _, reset_s21 = read_forward(spec_dir / "rf/tt/reset_port1.txt")
+    shown = (reset_frequency >= 1e8) & (reset_frequency <= 12e9)
+    axes[0].plot(reset_frequency[shown] / 1e9, 20 * np.log10(np.abs(reset_s21[shown])), "k:", label="tt, reset codes")
     for axis, title in zip(axes, ["S21", "S11", "S22"]):
         axis.set_title(title)
         axis.set_xlabel("frequency (GHz)")
