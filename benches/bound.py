@@ -26,7 +26,9 @@ BASES = {
 def s_deck(env, levels, basis, estimate, wiring):
     loads = "" if estimate else ".param cell_gate_load = 0\n.param cell_drain_load = 0"
     if not wiring:
-        loads += "\n.param cell_gate_wiring = 0"
+        # 1 mohm, not 0: ngspice turns a zero resistor into 1e-12 ohm, whose conductance
+        # swamps the gate nodes' equations and leaves tens of uA of false gate current
+        loads += "\n.param cell_gate_wiring = 1m"
     # every row of the bench is a forward figure, so port 1 alone is driven
     return f"""* zandla bound bench: forward transfer, cells at the {basis} bound
 {held_circuit(env, levels, "{vdd}")}
