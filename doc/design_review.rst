@@ -110,3 +110,53 @@ Termination error budget
 ------------------------
 
 After the mend the terms are, for TERM_G at ss_cold, where they are largest: the search's last step of about 3.4%, centred, within -1.6 and +1.8%; the replica at its balance 0.1%; replica to termination mismatch 1.6% (3 sigma of the search bench's samples); rail resistance 0.3%. Their sum is within -3.3 and +3.8%. TERM_D's step is about 1.4% and is not centred, so it trims 0 to 1.4% low, plus 0.8% of mismatch at 3 sigma. The comparator's offset cancels in the swapped search as long as neither search reaches a rail. The nearest rails are 8 codes below the gate search at ff_cold and 11 codes below the drain search at the slow corners (search bench); a 3-sigma offset is about 6 drain codes. At ff_cold the whole span from code 0 to the target is 3.7% of TERM_G (19.27 mS at code 0, term_span), so even a search that ends at code 0 leaves the averaged code within about 2%.
+
+Review of the built specification
+---------------------------------
+
+The signed-off IP was read again for what its simulations leave out: the gain cell's gate resistance and the bounds of its extracted gate capacitance, the isolbox's n-well, the band's low edge, the model's tones and the datasheet. The figures below are from the CI run that the README names (commit c463a59), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 34 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The gain cell's gate resistance was never simulated: a 0.6 um Metal1 feed of about 7 ohm, a capacitance-only extraction, and cells on the MOS model without gate resistance. With 7 ohm in each gate the ripple at tt rose from 0.39 to 1.18 dB.
+     - blocks ripple in silicon
+     - The pin sits on a 2 um Metal1 and Metal2 gate bar with runs up both sides: 0.22 ohm from the pin to the runs by hand (0.30 ohm at the kit's high sheet and via resistances). The input and the cascode are on the kit's RF model (rfmode = 1), which signoff carries into every extracted finger. `make rc-da-cell` (commit ddaa9ca, tt) extracts the cell with its wiring resistance: its input resistance at 5 GHz is 7.23 ohm against 6.18 capacitance-only, 1.05 ohm more, where the benches add 0.85 ohm above the leaf; the whole IP then gives S21 at 2 GHz 9.42 dB (9.59 capacitance-only), bandwidth 10.61 GHz (10.67), ripple 0.17 dB (0.17) and S11 -15.4 dB; at the upper bound of the gate capacitance 9.09 dB, 9.59 GHz and 0.59 dB, at the lower 9.75 dB, 11.62 GHz, 0.61 dB and -13.5 dB.
+     - cell_input_resistance in signoff/zandla_core.toml; every RF row on the RF model; the rc run outside CI.
+   * - The RF model's gate resistance depended on the instance split: its 40 ohm rgo comes once per instance, so 35 single-finger instances and one 35-finger instance differ by 39 ohm of gate resistance and 3.3 GHz of bandwidth at ss_hot.
+     - the bandwidth was the extractor's, not the layout's
+     - The drawn gate, from its bar, runs, rungs, strap bars, 70 poly contacts and salicided poly, is 2.33 ohm (2.82 at the high sheet and contact corner) for 8 um fingers. The RF model gives Magic's 35 fingers 1.97 ohm, so each cell's gate in spice/da_core.spice takes 0.85 ohm more. The row holds the extracted cell's input resistance at 5 GHz between the drawn gate and 3 ohm over the cell as drawn: 6.18 ohm at tt, 5.81 to 6.61 ohm over the corners.
+     - cell_input_resistance at every corner.
+   * - The cells' gate capacitance rested on one extraction basis. signoff gives the fingers pre_layout = 0, which drops the model's overlap, and Magic gives back only the stripes' coupling. With the RF model the bound was wider: the ripple at ss_hot was 0.77 dB at pre_layout = 1.
+     - blocks ripple at the upper bound
+     - tools/gate_load.py compares one 8 um finger at the cell's bias both ways (tt): each cell's gate lacks 162 fF (the rest of the input's Cgs, and twice its Cgd, since node A follows the gate at about -1) and its drain 43 fF, which spice/da_core.spice carries above the leaf. The lines (1.7 nH sections) are designed on that estimate. The bound bench runs the searched codes with every finger at pre_layout = 1 and with the extraction alone. Upper bound: S21 at 2 GHz at least 8.67 dB, bandwidth at least 9.62 GHz, ripple at most 0.58 dB, S11 at most -15.1 dB. Lower bound: at least 9.28 dB and 11.55 GHz, ripple at most 0.65 dB, S11 at most -12.3 dB. term_gate's own netlist puts its MOS at pre_layout = 0, the basis that signoff gives Magic's extractions.
+     - bound_* and lower_bound_* rows at every corner.
+   * - The isolbox's n-well exemption hid a real open: with the Metal1 and Via1 of term_gate's vdd landing removed, KLayout's LVS still matched and the netlist still wrote the isolbox on vdd.
+     - blocks silicon
+     - The step that writes term_gate's netlist takes the isolbox's n-well net from Magic's extraction and stops on a floating deep n-well node.
+     - planted fault nwell_ring_open in signoff/zandla_core.toml, caught.
+   * - Below the band VGB is no AC ground: with 1 nF at both ports S21 peaked 1.5 to 1.7 dB above its 2 GHz value at 12 to 24 MHz, and the datasheet put the low corner near 3 MHz.
+     - misleads a user
+     - RFOUT is coupled with 68 pF, which rolls the gain off below the band with the 1 uH choke. Below 100 MHz S21 now rises at most 0.44 dB above its 2 GHz value (ff_cold). The datasheet states the low edges: S11 at -10 dB or better from 29.7 to 42.0 MHz up, S21 within 0.75 dB of its band's centre from 20.9 to 23.2 MHz up. A larger VGB decoupling (800 pF to ground it down to 6 MHz) was not taken.
+     - rf: s11_low_edge_mhz and s21_low_edge_mhz at every corner, in the datasheet's table.
+   * - The model's IIP3 and the transistor record used different tones, and the model held VGB as an ideal ground.
+     - about 0.6 dB against 10 dB of margin
+     - VGB's admittance, fitted in the amplifier at each corner, is in the model behind TERM_G. The model bench and `make iip3-record` use the same tones, 2.00 and 2.04 GHz, and the model bench also reads the model as the record reads the transistors (doc/model.md).
+     - model.iip3_2g_dbm; the comparison in doc/model.md.
+   * - The datasheet put RFOUT at VDD and split the power only in words.
+     - misleads a user
+     - The ports table gives RFIN at 0.50 to 0.62 V and RFOUT about 115 mV under VDD, from rf's operating point, and the datasheet has a power table by block at tt from the same run.
+     - rf: rfin_dc_v, rfout_dc_v and the supply currents by block.
+   * - The drawn leaves are dense (da_cell Metal5 85.5% and TopMetal1 80.3% over its outline, term_drain Metal3 70.3%), and fill over them would add capacitance that the extraction does not hold.
+     - tape-out
+     - The datasheet gives each leaf's densities (tools/layout_density.py) and where fill must be blocked.
+     - the datasheet.
+   * - The RF model costs CPU: a trim transient about a third more, a held-code .ac about half more.
+     - CI's time limit
+     - rf's trim transient takes the cells off the RF model (rfmode = 0), and the searches' DC runs do too; every small-signal, noise and tone figure is on the RF model. The startup bench trims on the RF model, and the two land on the same codes at every corner (tt 21 and 25, ss_cold 48 and 11, ss_hot 33 and 12, ff_cold 14 and 37, gate and drain). Mismatch samples run the forward transfer alone, and the bound bench and the reset codes' run drive port 1 alone. CI took 33 minutes 15 seconds on 8 cores, 12,240 CPU seconds of benches.
+     - the datasheet's code comparison; bench CPU times and CI's wall time in the README.

@@ -5,7 +5,7 @@ signoff gives every extracted MOS pre_layout = 0, which drops the model's gate o
 only the coupling of each source and drain stripe to the gate. The kit's finger at pre_layout = 1 against
 pre_layout = 0 gives what was dropped, and one more finger in Magic's array gives what came back.
 
-    build/venv/bin/python tools/gate_load.py [--width 7.5] [--fingers 35]
+    build/venv/bin/python tools/gate_load.py [--width 8] [--fingers 35]
 """
 
 import argparse
@@ -81,7 +81,7 @@ print cgd
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--width", type=float, default=7.5)
+    parser.add_argument("--width", type=float, default=8.0)   # the drawn cell's finger (um)
     parser.add_argument("--fingers", type=int, default=35)
     parser.add_argument("--out", default=str(ROOT / "build/gate_load"))
     arguments = parser.parse_args()

@@ -1,74 +1,83 @@
 # zandla
 
-zandla is a three-stage distributed low-noise amplifier for IHP SG13G2, designed at transistor level. It gives 9.2 to 10.7 dB of gain over the corners, flat from 100 MHz to 6 GHz, with a 3-dB band past 8.7 GHz at 50 ohm on both ports, from a 1.2 V supply. Its core (the three gain cells and both terminations with their replicas) is drawn in Magic and signed off extracted. It is meant as the wideband front end of a cognitive-radio receiver. Its two line terminations trim themselves once after reset, against a reference from the bench, so the match and the low-band gain hold over process and temperature.
+zandla is a three-stage distributed low-noise amplifier for IHP SG13G2, designed at transistor level. It gives 9.0 to 10.4 dB of gain over the corners, flat from 100 MHz to 6 GHz with a ripple of 0.21 dB or less, with a 3-dB band past 10.4 GHz at 50 ohm on both ports, from a 1.2 V supply. Its core (the three gain cells and both terminations with their replicas) is drawn in Magic and signed off extracted, with the gain cells on the kit's RF model and the gate capacitance that the extraction leaves out carried as a load estimate. It is meant as the wideband front end of a cognitive-radio receiver. Its two line terminations trim themselves once after reset, against a reference from the bench, so the match and the low-band gain hold over process and temperature.
 
 ## Block diagram
 
 ```
-      DC block (off core)                          VGB (200 pF) <-- BIAS <-- IREF
+      DC block, 1 nF (off core)                    VGB (200 pF) <-- BIAS <-- IREF
  RFIN --||-- Lg/2 -+- Lg -+- Lg -+- 0.85 Lg -- TERM_G ---+
                   CELL1  CELL2  CELL3             ^ DAC_G (VGB + 0.05 (VDD - VGB) .. VDD)
  VDD -- CHOKE --+  |      |      |                |
  VDD -- TERM_D -+- 0.85 Ld -+- Ld -+- Ld -+- Ld/2 --||-- RFOUT
-          ^ DAC_D (0.35 VDD .. VDD)                 DC block (off core)
+          ^ DAC_D (0.35 VDD .. VDD)                 DC block, 68 pF (off core)
           +---- code_d, code_g <-- TERM_CAL <-- cmp <-- CMP_SA <-- CAL_MUX <-- RG, REFG, RD, REFD
                                       ^ CLK, RST_N
 ```
 
-Each cell is a cascoded common-source sg13_lv pair at 3.5 mA, 35 fingers of 10 um each, biased by a low-voltage cascode mirror whose reference is one finger of the same 10 um (1:35 from IREF). The specification's method names a gm/ID of about 15 S/V; at 3.5 mA that would take about 700 um of width and 1.3 pF at each gate, which would put the gate line's cutoff near 5 GHz, so the input device is 350 um and runs at a gm/ID of 11.9 to 14.1 S/V over the corners and 11.6 at fast and hot (bias bench, `gm_id`). The input wave travels down the gate line and dies in TERM_G. Each cell's drain current joins the forward wave on the drain line, which reaches RFOUT in phase, while the backward wave dies in TERM_D. The lines are lumped inductors with Q = 10 at 5 GHz and sit outside the drawn core with the choke, the port DC blocks and the decoupling.
+Each cell is a cascoded common-source sg13_lv pair at 3.5 mA, 35 fingers of 8 um each (280 um), biased by a low-voltage cascode mirror whose reference is one finger of the same 8 um (1:35 from IREF). The specification's method names a gm/ID of about 15 S/V; at 3.5 mA that would take about 700 um of width and 1.3 pF at each gate, which would put the gate line's cutoff near 5 GHz. The input device is 280 um instead and runs at a gm/ID of 11.0 to 13.0 S/V over the corners (bias bench, `gm_id`, in the CI run named under Results), which buys the 10 GHz band with the gain's margin. The input and the cascode are on the kit's RF model (rfmode = 1), so the extracted fingers carry their gate resistance; each cell's gate in spice/da_core.spice adds the 0.85 ohm by which the drawn gate (2.82 ohm at the high sheet and contact corner, by hand from its bar, strap and contacts) exceeds what the model gives Magic's 35 fingers, and 162 fF of gate and 43 fF of drain capacitance that the extraction drops (tools/gate_load.py). The input wave travels down the gate line and dies in TERM_G. Each cell's drain current joins the forward wave on the drain line, which reaches RFOUT in phase, while the backward wave dies in TERM_D. The lines are lumped 1.7 nH sections with Q = 10 at 5 GHz and sit outside the drawn core with the choke, the port DC blocks and the decoupling.
 
 Each termination is 16 rppd units in parallel with 16 triode units (an NMOS in its own p-well for TERM_G, a PMOS for TERM_D). A four-unit replica of each, centred on the potential of its termination's line end, is compared with a bench reference by a StrongARM comparator. The gate replica is read across 25 mV, since the gate NMOS runs in subthreshold at ss_cold, and its current is 1.6% over the value that balances 200 ohm, which centres the search's last step on 50 ohm. TERM_CAL waits 128 clock cycles after reset for VGB, then runs a 6-bit SAR search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean, so the comparator's offset cancels.
 
 ## Results
 
-The binding rows are judged on the extracted core with the lines, at the corners of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models). The crossings beyond them (fast and hot at both supplies, each process against the opposite passives) are in doc/crossings.md.
+The binding rows are judged on the extracted core with the lines, at the corners of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models). The crossings beyond them (fast and hot at both supplies, each process against the opposite passives) are in doc/crossings.md: every row that those runs judge holds there except cell_gm, the project's own row on one gain cell, which gives 37.8 mS against 38 at fast and hot (doc/failures.md, with the whole IP's bound figures at that crossing).
 
 <!-- results: written by tools/results_table.py -->
-From make signoff on commit b5acf63 (2026-12-23). The drawn leaves are their extraction, every other block its schematic.
+From CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24. The drawn leaves are their extraction, every other block its schematic.
 
 | row | what | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
-| gain_2g | S21 at 2 GHz | at least 7 dB | 9.813 | 9.21 | ss_hot | met on the schematic |
-| bandwidth | 3-dB bandwidth, from the mean S21 over 0.1 to 6 GHz | at least 7 GHz | 8.939 | 8.7594 | ss_hot | met on the schematic |
-| input_match | worst S11 from 0.1 to 6 GHz, after calibration | at most -10 dB | -14.78 | -14.761 | ff_cold | met on the schematic |
-| noise_figure | noise figure at 3 GHz, from .noise | at most 5.5 dB | 3.272 | 3.7818 | ss_hot | met on the schematic |
-| ripple | half the peak-to-peak S21 from 0.1 to 6 GHz, after calibration | at most 0.75 dB | 0.4138 | 0.43776 | ss_hot | met on the schematic |
-| ripple_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0.75 dB |  | 0.45783 | tt sample 10 | met on the schematic |
-| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm | 0.6803 | -0.64817 | ss_cold | met on the schematic |
-| power | supply power after the trim has finished | at most 16 mW | 13.95 | 13.948 | tt | met on the schematic |
-| stability | least Rollett stability factor K from 1 MHz to 20 GHz | at least 1 | 4.713 | 4.6683 | ff_cold | met on the schematic |
-| bias_loop | phase margin of the bias mirror's follower loop | at least 45 deg | 106.9 | 91.261 | ff_cold | met on the schematic |
-| function_typ | 2 GHz tone gain after the trim logic has finished, from reset | at least 7 dB | 9.783 | 9.7826 | tt | met on the schematic |
-| function | the same at every corner | at least 7 dB | 9.783 | 9.1835 | ss_hot | met on the schematic |
-| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB | 0.04663 | 0.096821 | ff_cold | met on the schematic |
+| gain_2g | S21 at 2 GHz | at least 7 dB | 9.589 | 8.9739 | ss_hot | met on the schematic |
+| bandwidth | 3-dB bandwidth, from the mean S21 over 0.1 to 6 GHz | at least 7 GHz | 10.66 | 10.495 | ff_cold | met on the schematic |
+| input_match | worst S11 from 0.1 to 6 GHz, after calibration | at most -10 dB | -15.38 | -15.193 | ss_cold | met on the schematic |
+| noise_figure | noise figure at 3 GHz, from .noise | at most 5.5 dB | 3.767 | 4.3385 | ss_hot | met on the schematic |
+| ripple | half the peak-to-peak S21 from 0.1 to 6 GHz, after calibration | at most 0.75 dB | 0.1691 | 0.20139 | ss_hot | met on the schematic |
+| ripple_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0.75 dB |  | 0.21383 | tt sample 6 | met on the schematic |
+| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm | 0.4461 | -1.2122 | ss_cold | met on the schematic |
+| power | supply power after the trim has finished | at most 16 mW | 13.9 | 13.898 | tt | met on the schematic |
+| stability | least Rollett stability factor K from 1 MHz to 20 GHz | at least 1 | 6.765 | 6.7653 | tt | met on the schematic |
+| bias_loop | phase margin of the bias mirror's follower loop | at least 45 deg | 115.5 | 102.76 | ff_cold | met on the schematic |
+| function_typ | 2 GHz tone gain after the trim logic has finished, from reset | at least 7 dB | 9.557 | 9.5569 | tt | met on the schematic |
+| function | the same at every corner | at least 7 dB | 9.557 | 8.9424 | ss_hot | met on the schematic |
+| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB | 0.06209 | 0.10449 | ss_hot | met on the schematic |
 | logic_bench | failed checks of the self-checking bench and the reset test | at most 0 | 0 | 0 | tt | met |
 | flow_setup | worst setup slack over the slow and fast corners | at least 0 ns | 13.65 | 13.646 | tt | met |
 | flow_hold | worst hold slack over the slow and fast corners | at least 0 ns | 0.0917 | 0.0917 | tt | met |
 | flow_violations | routing and DRC violations left by the flow | at most 0 | 0 | 0 | tt | met |
-| output_match | worst S22 from 0.1 to 6 GHz | at most -10 dB | -16.59 | -16.258 | ff_cold | met on the schematic (stretch) |
-| bandwidth_stretch | 3-dB bandwidth | at least 10 GHz | 8.939 | 8.7594 | ss_hot | missed on the schematic (stretch) |
-| term_gate_error | TERM_G's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | 0.9425 | -2.0585 | ss_hot | met on the schematic |
-| term_drain_error | TERM_D's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | -0.5511 | -0.55106 | tt | met on the schematic |
-| term_gate_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -2.3133 | tt sample 6 | met on the schematic |
-| term_drain_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -0.66908 | tt sample 6 | met on the schematic |
-| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | -0.0225 | 0.0542 | ss_hot | met on the schematic |
-| vgb_against_bias | VGB in the whole IP against the bias block alone | at least -5, at most 5 mV | 0.0575 | 0.0654 | ss_hot | met on the schematic |
-| mirror | worst cell current against 35 IREF | at most 5 % | 0.2139 | 0.58614 | ss_cold | met on the schematic |
-| mirror_fast_hot | the same with fast devices at 85 C, at both supply ends | at most 5 % |  | 0.83514 | ff_cold temp=85 vdd=1.32 | met on the schematic |
-| vgbs_tracking | the gate DAC's return (VGBS) against VGB | at least -5, at most 5 mV | 0.5431 | 0.632 | ff_cold | met on the schematic |
-| trim_inputs_settled | each comparator input's distance from its settled value when the comparator fires | at most 100 uV | 24 | 40 | ss_hot | met on the schematic |
-| trim_dac_settled | worst DAC output error when the comparator fires, 30 ns after a code step | at most 0.25 LSB | 0.06122 | 0.085706 | ff_cold | met on the schematic |
+| output_match | worst S22 from 0.1 to 6 GHz | at most -10 dB | -13.37 | -13.274 | ss_cold | met on the schematic (stretch) |
+| bandwidth_stretch | 3-dB bandwidth | at least 10 GHz | 10.66 | 10.495 | ff_cold | met on the schematic (stretch) |
+| term_gate_error | TERM_G's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | 0.479 | 1.7636 | ss_cold | met on the schematic |
+| term_drain_error | TERM_D's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | -0.5568 | -0.55684 | tt | met on the schematic |
+| term_gate_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -2.6482 | tt sample 6 | met on the schematic |
+| term_drain_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -0.67872 | tt sample 4 | met on the schematic |
+| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | 0.0236 | -0.066 | ff_cold | met on the schematic |
+| vgb_against_bias | VGB in the whole IP against the bias block alone | at least -5, at most 5 mV | 0.0573 | 0.0653 | ss_hot | met on the schematic |
+| mirror | worst cell current against 35 IREF | at most 5 % | 0.1878 | 1.1428 | ss_cold | met on the schematic |
+| mirror_fast_hot | the same with fast devices at 85 C, at both supply ends | at most 5 % |  | 0.52557 | ff_cold temp=85 vdd=1.32 | met on the schematic |
+| vgbs_tracking | the gate DAC's return (VGBS) against VGB | at least -5, at most 5 mV | 0.2624 | -1.4066 | ss_cold | met on the schematic |
+| trim_inputs_settled | each comparator input's distance from its settled value when the comparator fires | at most 100 uV | 24 | 42.671 | ss_cold | met on the schematic |
+| trim_dac_settled | worst DAC output error when the comparator fires, 30 ns after a code step | at most 0.25 LSB | 0.04398 | 0.063825 | ff_cold | met on the schematic |
 | trim_decisions | wrong or unheld comparator answers over the bench's sequence of 0.3 mV inputs | at most 0 | 0 | 0 | tt | met on the schematic |
-| term_gate_search | TERM_G against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | 0.9629 | 0.96286 | tt | met on the schematic |
-| term_drain_search | TERM_D against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | -0.4931 | -1.4609 | ss_hot | met on the schematic |
-| term_gate_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | 2.5584 | ss_cold sample 8 | met on the schematic |
-| term_drain_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | -2.5095 | ss_cold sample 10 | met on the schematic |
+| term_gate_search | TERM_G against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | 0.4961 | 1.8055 | ss_cold | met on the schematic |
+| term_drain_search | TERM_D against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | -0.499 | -1.4688 | ss_hot | met on the schematic |
+| term_gate_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | 1.8656 | ss_cold sample 1 | met on the schematic |
+| term_drain_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | -2.5162 | ss_cold sample 10 | met on the schematic |
+| bound_gain_2g | S21 at 2 GHz with every cell finger at pre_layout = 1, at the searched codes | at least 7 dB | 9.267 | 8.6668 | ss_hot | met on the schematic |
+| bound_bandwidth | 3-dB bandwidth with every cell finger at pre_layout = 1, at the searched codes | at least 7 GHz | 9.89 | 9.6238 | ff_cold | met on the schematic |
+| bound_input_match | worst S11 from 0.1 to 6 GHz with every cell finger at pre_layout = 1, at the searched codes | at most -10 dB | -15.36 | -15.174 | ss_cold | met on the schematic |
+| bound_ripple | gain ripple from 0.1 to 6 GHz with every cell finger at pre_layout = 1, at the searched codes | at most 0.75 dB | 0.4995 | 0.57841 | ss_cold | met on the schematic |
+| lower_bound_gain_2g | S21 at 2 GHz with the cells as extracted and no gate load estimate, at the searched codes | at least 7 dB | 9.932 | 9.289 | ss_hot | met on the schematic |
+| lower_bound_bandwidth | 3-dB bandwidth with the cells as extracted and no gate load estimate, at the searched codes | at least 7 GHz | 11.79 | 11.556 | ss_hot | met on the schematic |
+| lower_bound_input_match | worst S11 from 0.1 to 6 GHz with the cells as extracted and no gate load estimate | at most -10 dB | -13.47 | -12.318 | ss_hot | met on the schematic |
+| lower_bound_ripple | gain ripple from 0.1 to 6 GHz with the cells as extracted and no gate load estimate | at most 0.75 dB | 0.6278 | 0.64558 | ff_cold | met on the schematic |
 
 The drawn leaves alone (signoff/zandla_core.toml, extracted):
 
 | row | what | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
-| cell_gm | one gain cell's transconductance at 2 GHz and 3.5 mA | at least 38 mS | 43.54 | 41.231 | ss_hot | met |
+| cell_gm | one gain cell's transconductance at 2 GHz and 3.5 mA | at least 38 mS | 40.66 | 38.406 | ss_hot | met |
+| cell_input_resistance | one gain cell's input resistance at 5 GHz: at least its drawn gate (2.33 ohm), at most 3 ohm over the cell as drawn, which keeps NF at 3 GHz at 4.5 dB at ss_hot | at least 2.33, at most 9.5 ohm | 6.181 | 6.6121 | ss_hot | met |
 | gate_span_low | TERM_G's conductance at gate code 0, 3% under 20 mS or more | at most 19.4 mS | 17.27 | 19.232 | ff_cold | met |
 | gate_span_high | TERM_G's conductance at gate code 63, 10% over 20 mS or more | at least 22 mS | 98.69 | 46.523 | ss_hot | met |
 | drain_span_low | TERM_D's conductance at drain code 63 (PMOS off), 3% under 20 mS or more | at most 19.4 mS | 17.27 | 19.23 | ff_cold | met |
@@ -76,24 +85,29 @@ The drawn leaves alone (signoff/zandla_core.toml, extracted):
 
 | leaf | area | wiring capacitance |
 |---|---|---|
-| da_cell | 3072 um2 | 105 fF |
+| da_cell | 3072 um2 | 119 fF |
 | term_gate | 4499 um2 | 320 fF |
 | term_drain | 4222 um2 | 258 fF |
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| bias | 6 | 16 to 21 |
+| bias | 6 | 31 to 52 |
+| bound | 4 | 39 to 65 |
 | logic | 1 | 1 to 1 |
-| model | 4 | 80 to 115 |
-| rf | 14 | 489 to 604 |
-| search | 34 | 31 to 58 |
-| startup | 4 | 467 to 520 |
-| trim | 4 | 166 to 180 |
+| model | 4 | 119 to 156 |
+| rf | 14 | 376 to 770 |
+| search | 34 | 33 to 62 |
+| startup | 4 | 592 to 672 |
+| trim | 4 | 161 to 183 |
 <!-- end of results -->
 
-Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, and every other block from its schematic. signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. IIP3 and model agreement come from the behavioural model fitted at each corner (doc/model.md), and the logic and flow rows from TERM_CAL's cocotb bench and its OpenROAD flow. The stretch bandwidth of 10 GHz is missed. The rows after bandwidth_stretch are the project's own: each termination's error after the trim and after a search by operating points, VGB during start-up, the mirror and VGBS, and the settling and decisions of the comparator and DACs. In that run signoff/zandla.toml ended SIGNOFF PASS, with its three planted faults caught. signoff/zandla_core.toml ended SIGNOFF OPEN on term_gate's LVS alone: signoff stops at its isolbox, and `make lvs-term-gate` runs the kit's KLayout deck on it instead (signoff/pending).
+Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, with the gain cells on the kit's RF model and their load estimates, and every other block from its schematic. signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. IIP3 and model agreement come from the behavioural model fitted at each corner (doc/model.md), and the logic and flow rows from TERM_CAL's cocotb bench and its OpenROAD flow. Both stretch rows, S22 and the 10 GHz band, are met. The rows after bandwidth_stretch are the project's own: each termination's error after the trim and after a search by operating points, VGB during start-up, the mirror and VGBS, the settling and decisions of the comparator and DACs, and the S-parameters at both bounds of the cells' gate capacitance (bound bench: every finger at pre_layout = 1, which holds the kit's whole overlap besides Magic's coupling, and the extraction with no load estimate). The gain cell's rows on the drawn leaf alone are its transconductance and its input resistance at 5 GHz, which holds the gate resistance between the drawn figure and 3 ohm over it.
 
-That `make signoff` took 34 minutes of wall time on 8 cores, from 22:14 to 22:48 UTC, with `make iip3-record` running beside it for its first 11 minutes. The rf and startup benches, each a trim transient of the whole IP from a supply ramp, take most of it.
+In that run signoff/zandla.toml ended SIGNOFF PASS with its four planted faults caught, and signoff/zandla_core.toml ended SIGNOFF OPEN on term_gate's LVS alone, with its two planted faults caught: signoff stops at term_gate's isolbox, and `make lvs-term-gate` runs the kit's KLayout deck on it instead (signoff/pending). The n-well of term_gate's isolbox is taken from Magic's extraction, and the step that writes term_gate's netlist stops on a floating n-well (planted fault nwell_ring_open).
+
+That `.ci/run` took 33 minutes 15 seconds of wall time on 8 cores, from 06:29 to 07:02 UTC: 3 minutes for set-up and make test, 27 minutes (1611 s) for zandla's rows, 5 minutes (307 s) for its faults, and under a minute for zandla_core. The benches took 12,240 CPU seconds (the table above; the flow prints no CPU time). The rf runs, each a trim transient of the whole IP from a supply ramp, take half of it. The trim transients in rf run with the gain cells off the RF model, which costs a transient a third more CPU and moves no code: the startup bench trims on the RF model, and tools/datasheet.py compares its codes with rf's at every corner (doc/datasheet.md). Every small-signal, noise and tone figure is on the RF model.
+
+With the gain cell's wiring resistance extracted (`make rc-da-cell` on commit ddaa9ca, tt, outside CI) the whole IP gives 9.42 dB at 2 GHz, a 10.61 GHz band and 0.17 dB of ripple, and 0.59 dB of ripple at the upper bound of the gate capacitance (doc/design_review.rst).
 
 The datasheet (doc/datasheet.md) gives the figures a designer needs to place zandla, with its curves.
 
@@ -101,8 +115,8 @@ The datasheet (doc/datasheet.md) gives the figures a designer needs to place zan
 
 | pin | dir | what it is |
 |---|---|---|
-| rfin | in | RF input, at VGB: AC-couple it (the benches use 1 nF) |
-| rfout | out | RF output, at VDD: AC-couple it (the benches use 1 nF) |
+| rfin | in | RF input, at VGB (0.50 to 0.62 V): AC-couple it with 1 nF or more |
+| rfout | out | RF output, about 115 mV under VDD (0.97 to 1.21 V): AC-couple it with 68 pF, which rolls the gain off below the band |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vcas | in | cascode gate, the gain control; at VDD for full gain, through about 1 kohm |
 | iref | in | 100 uA reference current into the pin |
@@ -117,7 +131,7 @@ The datasheet (doc/datasheet.md) gives the figures a designer needs to place zan
 | rst_n | in | reset, low active; the trim runs once after it rises |
 | done | out | high when both terminations are trimmed |
 
-RR and RT carry the replica current, so their sources must be stiff: every 1 mV of error there moves TERM_G by about 4% and TERM_D by about 2%, and the references must be as accurate. The drain replica is centred 10 mV below VDD because the cells' 10.6 mA drops that much in the choke's 1 ohm, which puts TERM_D's line end at VDD - 10.6 mV; a choke of another resistance needs RT and REFD moved by its drop.
+RR and RT carry the replica current, so their sources must be stiff: every 1 mV of error there moves TERM_G by about 4% and TERM_D by about 2%, and the references must be as accurate. The drain replica is centred 10 mV below VDD because the cells' current through the choke, 10.2 mA at tt, drops that much in its 1 ohm, which puts TERM_D's line end about 10 mV under VDD; a choke of another resistance needs RT and REFD moved by its drop. The port DC levels and the user's coupling are in the datasheet.
 
 ## Running it
 
@@ -133,24 +147,27 @@ On a fresh machine these two commands do all set-up (a Python venv under build/ 
 Outside CI:
 
     make crossings      # each block's shortest bench beyond the corners, into doc/crossings.md
-    make iip3-record    # two tones through the transistor netlist at tt (about 10 CPU minutes)
+    make iip3-record    # two tones through the transistor netlist at tt (about 18 CPU minutes)
+    make rc-da-cell     # the gain cell with its wiring resistance extracted: its input, and the whole IP's S-parameters at tt
     make flow           # TERM_CAL through the OpenROAD flow on its own; make flow-picture draws it
     build/venv/bin/python tools/datasheet.py "RUN"   # doc/datasheet.md's table and curves, after make signoff
+    build/venv/bin/python tools/gate_load.py          # the gate capacitance that the cell's extraction leaves out, from one finger
+    $PYTHON_EXE tools/layout_density.py               # each drawn leaf's metal density, for the datasheet's fill note
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | cells | xschem leaves: da_cell, term_gate, term_drain, bias, dac6, cmp_sa, cal_mux, decap |
-| layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators with their shared drawing procedures, the GDS marker step, term_gate's netlist with its isolbox, and the reader of KLayout's LVS report |
+| layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators with their shared drawing procedures, the GDS marker step, term_gate's netlist with its isolbox, the reader of KLayout's LVS report, and the configurations of the gain cell's rc run |
 | spice | hand-written levels above the leaves: lines, da_core, zandla, the co-simulated logic's bridges |
 | rtl, tb | TERM_CAL in SystemVerilog, its d_cosim wrapper, its Icarus test and its cocotb bench (tb/cocotb) |
 | flow | TERM_CAL's OpenROAD flow configuration, constraints, timing script and sign-off bench script |
 | model | the behavioural model in Verilog-A, its wiring, and the IIP3 record's configuration |
-| benches | rf, search, model, logic and the IIP3 record (command benches), startup, bias, trim, cell_gm and term_span (decks) |
+| benches | rf, search, bound, model, logic and the IIP3 record (command benches), startup, bias, trim, cell_gm and term_span (decks) |
 | python/zandla_rf | S-parameters, K, bandwidth, ripple, noise figure, the trim search, two-tone intercepts and the model's fit from ngspice output |
 | tests | pytest suite; inputs written here are in tests/cases, planted faults in tests/faults |
 | crossings | configurations of the crossings that `make crossings` runs |
 | doc | datasheet, design review, design failures, crossings, behavioural model, curves and layout pictures |
 | signoff | the two configurations, the locked limits and the pending list |
-| tools | generators: the xschem schematics of dac6, cmp_sa and cal_mux, the layout pictures, the crossings report, the results table above and the datasheet's table and curves |
+| tools | generators: the xschem schematics of dac6, cmp_sa and cal_mux, the layout pictures, the crossings report, the results table above and the datasheet's table and curves; the gain cell's gate load estimate and the leaves' metal densities |

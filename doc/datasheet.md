@@ -1,21 +1,23 @@
 # zandla datasheet
 
-zandla is a three-stage distributed low-noise amplifier for IHP SG13G2 with 50 ohm ports, 9 to 11 dB of gain and a flat band from 100 MHz to 6 GHz, from a 1.2 V supply. Its two line terminations trim themselves once after reset, so the input match and the low-band gain hold over process and temperature.
+zandla is a three-stage distributed low-noise amplifier for IHP SG13G2 with 50 ohm ports, 9 to 10.5 dB of gain, a flat band from 100 MHz to 6 GHz and a 3-dB band past 10 GHz, from a 1.2 V supply. Its two line terminations trim themselves once after reset, so the input match and the low-band gain hold over process and temperature.
 
 ## Design
 
-The input wave runs down a gate line of lumped inductors and dies in TERM_G at its far end. Three gain cells hang on the line, each a cascoded common-source pair of sg13_lv devices (350 um of input width at 3.5 mA). Their drain currents add on the drain line in phase with the forward wave, which reaches RFOUT, while the backward wave dies in TERM_D. The cells' current comes through a 1 uH choke from VDD. A cascode mirror in the bias block sets each cell to 35 times IREF and holds the gate line at VGB, which a 200 pF capacitor decouples.
+The input wave runs down a gate line of lumped inductors and dies in TERM_G at its far end. Three gain cells hang on the line, each a cascoded common-source pair of sg13_lv devices on the kit's RF model (280 um of input width in 35 fingers of 8 um, at 3.5 mA). Their drain currents add on the drain line in phase with the forward wave, which reaches RFOUT, while the backward wave dies in TERM_D. The cells' current comes through a 1 uH choke from VDD. A cascode mirror in the bias block sets each cell to 35 times IREF and holds the gate line at VGB, which a 200 pF capacitor decouples.
 
 Each termination is 16 rppd units in parallel with 16 triode units, whose gate voltage sets the conductance. A six-bit DAC drives each gate (DAC_G from VGB + 0.05 (VDD - VGB) up to VDD, DAC_D from 0.35 VDD up to VDD). A four-unit replica of each termination, biased at its line end's potential, carries a current from the user's reference pins, and a StrongARM comparator compares its voltage with a reference. After reset TERM_CAL waits 128 clock cycles for VGB to settle, then runs a six-bit successive-approximation search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean of the two answers, so the comparator's offset cancels. DONE then rises and the codes stay until the next reset. Before the trim, reset leaves TERM_G at code 0 and TERM_D at code 63.
 
-The gain cells and both terminations with their replicas are drawn in Magic and signed off extracted. signoff runs DRC and parasitic extraction on all three and LVS on the gain cell and TERM_D. It stops at TERM_G's isolbox, so the kit's KLayout LVS deck matches TERM_G instead (`make lvs-term-gate`). The bias block, the DACs, the comparator and its multiplexer and the decoupling are schematics. TERM_CAL is synthesised, placed and routed by the stock OpenROAD flow at a 50 MHz clock (its picture is doc/term_cal_flow.png, its slack is in the README's results). The lines and the choke are lumped inductors (1.9 nH sections with Q = 10 at 5 GHz) and are not drawn.
+The gain cells and both terminations with their replicas are drawn in Magic and signed off extracted. signoff runs DRC and parasitic extraction on all three and LVS on the gain cell and TERM_D. It stops at TERM_G's isolbox, so the kit's KLayout LVS deck matches TERM_G instead (`make lvs-term-gate`). The bias block, the DACs, the comparator and its multiplexer and the decoupling are schematics. TERM_CAL is synthesised, placed and routed by the stock OpenROAD flow at a 50 MHz clock (its picture is doc/term_cal_flow.png, its slack is in the README's results). The lines and the choke are lumped inductors (1.7 nH sections with Q = 10 at 5 GHz) and are not drawn.
+
+The extraction is capacitance only. Two things it leaves out are put back above the leaf, in spice/da_core.spice. The gate resistance: the drawn gate is 2.33 ohm from the pin to the channel (2.82 ohm at the high sheet and contact corner), by hand from its Metal1 and Metal2 bar, the strap bars along the finger ends, 70 poly contacts and the salicided poly; the RF model gives Magic's 35 fingers 1.97 ohm, so each cell's gate takes 0.85 ohm more. The gate capacitance: signoff gives the extracted fingers the kit's pre_layout = 0, which drops the gate overlap, and Magic puts back only each stripe's coupling to the gate. One finger compared both ways (tools/gate_load.py at tt) gives 162 fF that each cell's gate lacks and 43 fF at its drain, which every figure below carries. The bound bench brackets this estimate: every finger at pre_layout = 1 (the kit's whole overlap on top of Magic's coupling, so the stripes' share counts twice) is the upper bound, the extraction with no estimate the lower one.
 
 ## Ports
 
 | pin | dir | what it is |
 |---|---|---|
-| rfin | in | RF input, biased at VGB |
-| rfout | out | RF output, biased at VDD |
+| rfin | in | RF input, at VGB (0.50 to 0.62 V over the corners), no DC current |
+| rfout | out | RF output, about 115 mV under VDD (0.97 to 1.21 V over the corners) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vcas | in | cascode gate and gain control, at VDD for full gain, driven through about 1 kohm |
 | iref | in | 100 uA into the pin |
@@ -30,47 +32,72 @@ The gain cells and both terminations with their replicas are drawn in Magic and 
 | rst_n | in | reset, active low; the trim runs once after it rises |
 | done | out | high when both terminations are trimmed |
 
+The DC levels are rf's operating point after the trim (RFIN is VGB, RFOUT is VDD less the cells' current in the drain line's and choke's series resistance); RFOUT moves with VCAS and with drive.
+
 ## What the user supplies
 
-Both RF ports carry DC, so each needs a coupling capacitor. The benches use 1 nF, which puts the low corner near 3 MHz. The line inductors, the choke and their padding capacitors are part of the netlist but not of the drawn core, and the figures below hold for the values in spice/lines.spice.
+Both RF ports carry DC, so each needs a coupling capacitor: 1 nF or more at RFIN and 68 pF at RFOUT, as the benches use. Below the band VGB is no AC ground: under the bias loop's crossover (6.7 to 16 MHz, bias bench) the loop holds it at 41 to 69 ohm (the model bench's fit of VGB), and its 200 pF grounds it only above about 30 MHz, so the gate line ends in about 100 ohm there. With 1 nF at both ports this lifted S21 1.5 to 1.7 dB above its 2 GHz value between 12 and 24 MHz (held-code runs at the four corners while the coupling was chosen, doc/failures.md). The 68 pF at RFOUT rolls the gain off below the band with the 1 uH choke and removes the peak: below 100 MHz S21 now rises at most 0.44 dB above its 2 GHz value. A larger output capacitor brings the peak back. The usable low edge is in the table below: S11 stays at -10 dB or better from 30 to 42 MHz up, and S21 within 0.75 dB of its band's centre from 21 to 23 MHz up. The line inductors, the choke and their padding capacitors are part of the netlist but not of the drawn core, and the figures below hold for the values in spice/lines.spice.
 
-The references set the trimmed terminations directly. RR and RT carry the replica currents, so they must come from stiff sources, and every 1 mV of error at RR, RT, REFG or REFD moves TERM_G by about 4% or TERM_D by about 2%. The replica currents scale the terminations in proportion, so 1% of error in the 127 uA or the 250 uA moves its termination by 1%. The drain references sit 10 mV below VDD for the drop of the cells' 10.6 mA in the choke's 1 ohm. A choke of another resistance needs RT and REFD moved by its drop.
+The references set the trimmed terminations directly. RR and RT carry the replica currents, so they must come from stiff sources, and every 1 mV of error at RR, RT, REFG or REFD moves TERM_G by about 4% or TERM_D by about 2%. The replica currents scale the terminations in proportion, so 1% of error in the 127 uA or the 250 uA moves its termination by 1%. The drain references sit 10 mV below VDD for the drop of the cells' current (10.2 mA through the choke at tt) in the choke's 1 ohm. A choke of another resistance needs RT and REFD moved by its drop.
 
 The clock must run while the trim does, about 3.6 us from reset. It can stop once DONE is high. VCAS lowers the gain as it falls below VDD (see the gain control curve). The benches trim with VCAS at VDD, and a trim at a lower VCAS has not been simulated.
 
 ## Electrical characteristics
 
 <!-- electrical: written by tools/datasheet.py -->
-From make signoff on commit b5acf63 (2026-12-23), at the corners tt, ss_cold, ss_hot and ff_cold; min and max are over the four, typ is tt. Extracted: the whole IP with the drawn leaves from their extraction and every other block from its schematic. Model: the behavioural model fitted at each corner.
+From CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24, at the corners tt, ss_cold, ss_hot and ff_cold; min and max are over the four, typ is tt. Extracted: the whole IP with the drawn leaves from their extraction and every other block from its schematic. Model: the behavioural model fitted at each corner.
 
 | figure | min | typ | max | unit | netlist | bench figure |
 |---|---|---|---|---|---|---|
-| gain at 2 GHz | 9.21 | 9.81 | 10.69 | dB | extracted | rf.s21_2g_db |
-| gain ripple 0.1 to 6 GHz, trimmed | 0.37 | 0.41 | 0.44 | dB | extracted | rf.ripple_db |
-| gain ripple 0.1 to 6 GHz, at the reset codes | 0.50 | 0.95 | 1.39 | dB | extracted | rf.reset_ripple_db |
-| gain at 2 GHz, at the reset codes | 9.71 | 10.18 | 11.15 | dB | extracted | rf.reset_s21_2g_db |
-| 3-dB bandwidth | 8.76 | 8.94 | 9.07 | GHz | extracted | rf.bw3db_ghz |
-| S11, worst 0.1 to 6 GHz, trimmed | -15.3 | -14.8 | -14.8 | dB | extracted | rf.s11_max_db |
-| S11, worst 0.1 to 6 GHz, at the reset codes | -14.2 | -12.9 | -11.7 | dB | extracted | rf.reset_s11_max_db |
-| S22, worst 0.1 to 6 GHz, trimmed | -16.6 | -16.6 | -16.3 | dB | extracted | rf.s22_max_db |
-| noise figure at 3 GHz | 2.53 | 3.27 | 3.78 | dB | extracted | rf.nf_3g_db |
-| stability factor K, least 1 MHz to 20 GHz | 4.67 | 4.71 | 5.62 |  | extracted | rf.k_min |
-| TERM_G after the trim, against 50 ohm | -2.06 | 0.94 | 0.94 | % | extracted | rf.term_g_err_pct |
-| TERM_D after the trim, against 50 ohm | -0.55 | -0.55 | 0.10 | % | extracted | rf.term_d_err_pct |
-| TERM_G code after the trim | 13 | 20 | 46 |  | extracted | rf.code_g |
+| gain at 2 GHz | 8.97 | 9.59 | 10.41 | dB | extracted | rf.s21_2g_db |
+| gain ripple 0.1 to 6 GHz, trimmed | 0.13 | 0.17 | 0.20 | dB | extracted | rf.ripple_db |
+| gain ripple 0.1 to 6 GHz, at the reset codes | 0.12 | 0.53 | 1.00 | dB | extracted | rf.reset_ripple_db |
+| gain at 2 GHz, at the reset codes | 9.81 | 10.16 | 11.14 | dB | extracted | rf.reset_s21_2g_db |
+| 3-dB bandwidth | 10.49 | 10.66 | 10.67 | GHz | extracted | rf.bw3db_ghz |
+| 3-dB bandwidth, cells' gate capacitance at its upper bound | 9.62 | 9.89 | 10.01 | GHz | extracted | bound.bw3db_ghz |
+| 3-dB bandwidth, cells' gate capacitance at its lower bound | 11.56 | 11.79 | 11.95 | GHz | extracted | bound.lower_bw3db_ghz |
+| gain ripple, gate capacitance at its upper bound | 0.47 | 0.50 | 0.58 | dB | extracted | bound.ripple_db |
+| gain ripple, gate capacitance at its lower bound | 0.52 | 0.63 | 0.65 | dB | extracted | bound.lower_ripple_db |
+| S11, worst 0.1 to 6 GHz, trimmed | -15.6 | -15.4 | -15.2 | dB | extracted | rf.s11_max_db |
+| S11, worst 0.1 to 6 GHz, at the reset codes | -14.7 | -13.3 | -12.1 | dB | extracted | rf.reset_s11_max_db |
+| S22, worst 0.1 to 6 GHz, trimmed | -13.4 | -13.4 | -13.3 | dB | extracted | rf.s22_max_db |
+| noise figure at 3 GHz | 3.00 | 3.77 | 4.34 | dB | extracted | rf.nf_3g_db |
+| stability factor K, least 1 MHz to 20 GHz | 6.77 | 6.77 | 8.33 |  | extracted | rf.k_min |
+| stability factor mu, least 1 MHz to 20 GHz | 1.000 | 1.000 | 1.000 |  | extracted | rf.mu_min |
+| S11 at or below -10 dB from | 29.7 | 35.4 | 42.0 | MHz | extracted | rf.s11_low_edge_mhz |
+| S21 within 0.75 dB of its band's centre from | 20.9 | 21.6 | 23.2 | MHz | extracted | rf.s21_low_edge_mhz |
+| RFIN DC level | 0.499 | 0.521 | 0.619 | V | extracted | rf.rfin_dc_v |
+| RFOUT DC level | 0.966 | 1.085 | 1.205 | V | extracted | rf.rfout_dc_v |
+| TERM_G after the trim, against 50 ohm | -0.83 | 0.48 | 1.76 | % | extracted | rf.term_g_err_pct |
+| TERM_D after the trim, against 50 ohm | -0.56 | -0.56 | 0.10 | % | extracted | rf.term_d_err_pct |
+| TERM_G code after the trim | 14 | 21 | 48 |  | extracted | rf.code_g |
 | TERM_D code after the trim | 11 | 25 | 37 |  | extracted | rf.code_d |
 | trim time, reset released to DONE, 50 MHz clock | 3.63 | 3.63 | 3.63 | us | extracted | startup.done_us |
-| supply current | 11.31 | 11.66 | 11.94 | mA | extracted | rf.supply_ma |
-| of it through the choke | 10.21 | 10.28 | 10.28 | mA | extracted | rf.cells_ma |
-| supply power after the trim | 12.20 | 13.95 | 15.65 | mW | extracted | startup.power_mw |
-| cell current, each | 3.479 | 3.507 | 3.507 | mA | extracted | bias.cell_ma |
-| gm/ID of the input device | 11.9 | 12.5 | 14.1 | S/V | extracted | bias.gm_id |
-| IIP3 at 2 GHz, two tones | -0.65 | 0.68 | 1.24 | dBm | model | model.iip3_2g_dbm |
-| model S21 at 2 GHz against the transistors | 0.001 | 0.047 | 0.097 | dB | model | model.s21_err_db |
+| supply current | 11.25 | 11.62 | 11.90 | mA | extracted | rf.supply_ma |
+| supply power after the trim | 12.14 | 13.90 | 15.61 | mW | extracted | startup.power_mw |
+| cell current, each | 3.460 | 3.493 | 3.495 | mA | extracted | bias.cell_ma |
+| gm/ID of the input device | 11.0 | 11.7 | 13.0 | S/V | extracted | bias.gm_id |
+| IIP3 at 2 GHz, two tones | -1.21 | 0.45 | 2.08 | dBm | model | model.iip3_2g_dbm |
+| model S21 at 2 GHz against the transistors | 0.018 | 0.062 | 0.104 | dB | model | model.s21_err_db |
 
-IIP3 of the transistor netlist at tt (`make iip3-record` on commit b5acf63 with uncommitted changes, 2026-12-23): +0.56 dBm, products rising 2.91 dB per dB.
+The trim lands on the same codes with the cells on the RF model (startup bench) as with the cells off it (rf bench) at every corner: tt 21 and 25, ss_cold 48 and 11, ss_hot 33 and 12, ff_cold 14 and 37 (gate and drain).
 
-Drawn leaves (make signoff on commit b5acf63 (2026-12-23)):
+Supply current by block at tt after the trim (rf's operating point, 1.2 V):
+
+| block | current | power |
+|---|---|---|
+| gain cells, through the choke and TERM_D | 10.450 mA | 12.54 mW |
+| gate DAC string | 0.453 mA | 0.54 mW |
+| drain DAC string | 0.549 mA | 0.66 mW |
+| IREF, drawn from VDD by the user's source | 0.100 mA | 0.12 mW |
+| bias block, comparator and multiplexer | 0.070 mA | 0.08 mW |
+| total | 11.622 mA | 13.95 mW |
+
+The startup bench's supply power at tt, averaged over 100 ns after DONE, is 13.90 mW; TERM_CAL's own power is not in either figure.
+
+IIP3 of the transistor netlist at tt (`make iip3-record` on commit c463a59, 2026-12-24): +0.44 dBm, products rising 2.93 dB per dB.
+
+Drawn leaves (CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24):
 
 | leaf | copies | area |
 |---|---|---|
@@ -82,9 +109,25 @@ Drawn leaves (make signoff on commit b5acf63 (2026-12-23)):
 
 Each cell draws its current through the choke and, for about 0.2 mA of the three cells' total, through TERM_D in parallel with it. The rest of the supply current feeds the bias block, the two DAC strings and the comparator path. TERM_CAL's own power is not in these figures, because the benches run its RTL as a digital model.
 
-The IIP3 is set mostly by second-order interaction. TERM_G's triode units put difference- and sum-frequency voltages on the gate line, and the cells' square law mixes them back onto the tones. The behavioural model carries both square terms and agrees with the transistor record at tt (doc/model.md). Both sit far above the specification's -10 dBm.
+The bandwidth and ripple at the two bounds of the cells' gate capacitance come from the bound bench, which holds the codes that a search by operating points finds and runs the whole IP's forward transfer twice: with every cell finger at pre_layout = 1, and with the extraction alone and no load estimate. The specification's limits hold at both bounds at every corner (the bound rows in the README). The upper bound is the narrower band, the lower bound the worse ripple and match, since the lines are designed on the estimate between them.
 
-Touchstone files of the trimmed IP at each corner (bias tees of 1 nF included) are left by `make signoff` in build/signoff/zandla/spec/rf/CORNER/zandla_CORNER.s2p.
+Stability: K, from scikit-rf's Network.stability, is at least 6.7 from 1 MHz to 20 GHz at every corner. μ (Edwards and Sinsky, the lesser of the input's and the output's, from zandla_rf) stays above 1 everywhere, but only just at the ends of that span: at 1 MHz the 68 pF at RFOUT leaves port 2 almost a pure reactance (|S22| 0.9996) and μ is 1.0004, and at 20 GHz both ports reflect almost fully and μ is 1.03 to 1.04. From 100 MHz to 6 GHz μ is 4.59 or more. These are the Touchstone files of the run that the table names, at the four corners.
+
+The IIP3 is set mostly by second-order interaction. TERM_G's triode units put difference- and sum-frequency voltages on the gate line, and the cells' square law mixes them back onto the tones. The behavioural model carries both square terms and VGB's impedance, and reads its tones as the transistor record does (doc/model.md). Both sit far above the specification's -10 dBm.
+
+Touchstone files of the trimmed IP at each corner (the DC blocks of 1 nF at RFIN and 68 pF at RFOUT included) are left by `make signoff` in build/signoff/zandla/spec/rf/CORNER/zandla_CORNER.s2p.
+
+## Layout and fill
+
+The drawn leaves are dense over their own outlines, and fill over them would add capacitance that their extraction does not hold. Metal density over each leaf's outline (tools/layout_density.py on the GDS that `make all` draws):
+
+| leaf | outline | Metal1 | Metal2 | Metal3 | Metal4 | Metal5 | TopMetal1 |
+|---|---|---|---|---|---|---|---|
+| da_cell | 51.2 x 60.0 um | 11.0% | 13.9% | 2.9% | 0.5% | 85.5% | 80.3% |
+| term_gate | 75.0 x 60.0 um | 21.1% | 46.0% | 57.0% | 0.1% | 0.0% | 0.0% |
+| term_drain | 70.4 x 60.0 um | 25.1% | 57.6% | 70.3% | 0.1% | 0.0% | 0.0% |
+
+The kit's rules hold each metal's global density to 60% (TopMetal1 70%) and its coverage in any 800 by 800 um window to 75% with fill. The leaves are about 60 um across, so they pass those rules only inside a chip whose fill around them brings the windows down: da_cell's VCAS decoupling MIM (its Metal5 plate and TopMetal1) and term_drain's Metal3 are over the global figure on their own. Block metal fill, on every metal layer, over the three gain cells (the gate bar and its runs, the fingers, and the 50 um MIM that decouples VCAS) and over both terminations (rails, resistor and MOS arrays, replicas). Activ and GatPoly fill must stay off the leaves too.
 
 ## Curves
 

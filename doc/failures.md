@@ -136,3 +136,11 @@ Fix: the user's RFOUT coupling is 68 pF, which rolls the gain off below the band
 ## Trim transient's first operating point at ss_cold
 With the narrower cells the rf bench's trim transient lost its first operating point at ss_cold under KLU (gmin and source stepping failed, node voltages in the megavolts). The supply ramps from zero, but the bench's IREF and replica currents were at their full values at time zero, driving unpowered nodes.
 Fix: the bench's currents ramp with the supply in the decks that ramp it (ramp_start in benches/bench_common.spice), so the first operating point has every source at zero.
+
+## Zero-ohm gate wiring in the rc run
+The first rc run of the gain cell gave the whole IP 0.9 dB less gain at 2 GHz than the capacitance-only run at tt, with the same bandwidth, while one rc-extracted cell lost only 1.3% of its transconductance. In that run the bound bench set the gate wiring estimate to zero, since the extraction carries the wiring. ngspice turns a zero resistor into 1e-12 ohm, and that conductance swamped the gate nodes' equations: the operating point showed 20 to 64 uA flowing in and out of the cells' gates, VGB 5.3 mV low and the cells at 9.18 mA instead of 10.45.
+Fix: the rc run's gate wiring estimate is 1 mohm. The rc run then gives 9.42 dB at 2 GHz against 9.59 capacitance-only (make rc-da-cell on commit ddaa9ca, tt).
+
+## Cell transconductance at fast and hot
+At the crossings of fast devices with 85 C one extracted gain cell gives 37.77 to 37.78 mS at 3.5 mA, under the cell_gm row's 38 mS (make crossings on commit c463a59); at the signed-off corners the least is 38.41 mS at ss_hot.
+No fix yet: the row is the project's own. The whole IP at ff, 85 C and 1.08 V meets every bound row at the searched codes (`signoff sim crossings/zandla_crossings.toml bound --corner ff_hot_low` on commit ddaa9ca: S21 at 2 GHz 8.71 dB, bandwidth 9.77 GHz and ripple 0.46 dB at the upper bound; ripple 0.69 dB and S11 -13.7 dB at the lower bound).

@@ -10,7 +10,7 @@ The gate sees a capacitance to ground and, in parallel, a channel capacitance be
 
     i = (gm v + gm2 v^2 + gm3 v^3) (1 - j w a) / (1 + j w b)
 
-where the zero time a and the pole time b together stand for the channel's delay and the cascode node. The drain has a conductance and a capacitance behind a small resistance, a feedback capacitance joins gate and drain, and the drain carries white noise of 4kT gamma gm.
+where the zero time a and the pole time b together stand for the channel's delay and the cascode node. The drain has a conductance and a capacitance behind a small resistance, a feedback capacitance joins gate and drain, and the drain carries white noise of 4kT gamma gm. The cell is fitted as the amplifier holds it: the extracted da_cell on the kit's RF model inside gain_cell (spice/da_core.spice), with the gate wiring of 0.85 ohm and the gate and drain load estimates of 162 and 43 fF, so the fitted gate branch takes in the gate resistance.
 
 | parameter | what it is | taken from |
 |---|---|---|
@@ -25,7 +25,7 @@ where the zero time a and the pole time b together stand for the channel's delay
 
 ## Lines, choke and terminations
 
-The line sections are 1.9 nH with half sections at the ports and 0.85 of a section at the terminations, each with the series resistance that gives Q = 10 at 5 GHz. The choke is 1 uH with 1 ohm in series and the parallel resistance for the same Q. These are the design's values. They are written as parameters at the head of the model netlist rather than read from spice/lines.spice, so a slip in the circuit shows up as a difference between the model and the transistors, and new lines must be copied there by hand. The drain line's padding is one kit cap_cmim of the size that spice/lines.spice gives, simulated at the corner. Each termination is a conductance (at 100 MHz) and a capacitance (at 2 GHz) read in the amplifier from the line current into its end, at the code that the bench's own search finds. Its triode units add a square and a cubic term to its current, i = g v + g2 v^2 + g3 v^3, which come from a DC sweep of the termination alone at the same code, about its line end's potential (degree-5 fit over +- 60 mV).
+The line sections are 1.7 nH with half sections at the ports and 0.85 of a section at the terminations, each with the series resistance that gives Q = 10 at 5 GHz. The choke is 1 uH with 1 ohm in series and the parallel resistance for the same Q. These are the design's values. They are written as parameters at the head of the model netlist rather than read from spice/lines.spice, so a slip in the circuit shows up as a difference between the model and the transistors, and new lines must be copied there by hand. The drain line's padding is one kit cap_cmim of the size that spice/lines.spice gives, simulated at the corner. Each termination is a conductance (at 100 MHz) and a capacitance (at 2 GHz) read in the amplifier from the line current into its end, at the code that the bench's own search finds. Its triode units add a square and a cubic term to its current, i = g v + g2 v^2 + g3 v^3, which come from a DC sweep of the termination alone at the same code, about its line end's potential (degree-5 fit over +- 60 mV).
 
 ## VGB
 
@@ -35,32 +35,34 @@ TERM_G returns into VGB, which is decoupled by 200 pF and driven by the bias blo
 
 where C is the decoupling and G the bias block's output conductance, which its loop loses above the natural frequency f0. Y is read in the amplifier at the searched codes from 1 MHz to 5 GHz. A current is driven into VGB, and TERM_G's own current into VGB (the line current into its end) is added to it, so that the sum over VGB leaves TERM_G out. The fit is on the relative error, and the bench fails if any point is off by more than 5%. The gate bias makes no noise, since the decoupling shorts the bias block's noise in the band.
 
-At tt VGB is 50.5 ohm at 1 MHz, 46 ohm at 21 MHz and 25 ohm at 42 MHz, and above 100 MHz the decoupling alone. An .ac of the bias block, the decoupling, TERM_G's well and the trim DACs alone, at the same operating point, agreed with the reading in the amplifier within 0.25% from 100 kHz to 20 GHz.
+At tt VGB is 54 ohm at 1 MHz, 41 ohm at 21 MHz and 24 ohm at 42 MHz, and above 100 MHz the decoupling alone (the model bench's reading in the CI run of commit c463a59). When this reading was added (commit 227f3cb), an .ac of the bias block, the decoupling, TERM_G's well and the trim DACs alone, at the same operating point, agreed with it within 0.25% from 100 kHz to 20 GHz; that check has not been repeated since the bias reference moved to one 8 um finger.
 
 ## The model bench
 
-`model` is a command bench in signoff/zandla.toml. At each corner it runs the trim searches by operating points as the search bench does, reads both terminations, VGB and the bias at those codes, sweeps each termination alone at its code, and simulates one extracted da_cell at that bias (gate at VGB, drain at the middle cell's DC level, cascode gate at VDD through 1 kohm) for its Y-parameters, noise and DC transfer. It then runs the model's S-parameters and noise, and a two-tone transient of the model with tones at 2.00 and 2.04 GHz, at four levels 40 to 25 dB below the intercept that the fitted cubic predicts. The ports carry the transistor benches' 1 nF DC blocks, since the difference frequency sees them. The window is 25 ns, after 400 ns in which the choke (about 40 ns with TERM_D and the load) and the DC blocks (about 150 ns through TERM_G and VGB) settle, in steps of 1 ps. The intercept is that of the worse product, and the bench fails unless every product rises 3 +- 0.3 dB per dB. A second transient reads the model as `make iip3-record` reads the transistors (below). Last it runs the transistor netlist of the whole IP at the same codes, with the logic's outputs held, for S21 and the noise figure.
+`model` is a command bench in signoff/zandla.toml. At each corner it runs the trim searches by operating points as the search bench does, reads both terminations, VGB and the bias at those codes, sweeps each termination alone at its code, and simulates one extracted da_cell at that bias (gate at VGB, drain at the middle cell's DC level, cascode gate at VDD through 1 kohm) for its Y-parameters, noise and DC transfer. It then runs the model's S-parameters and noise, and a two-tone transient of the model with tones at 2.00 and 2.04 GHz, at four levels 40 to 25 dB below the intercept that the fitted cubic predicts. The ports carry the transistor benches' DC blocks (1 nF at RFIN, 68 pF at RFOUT, read from benches/bench_common.spice), since the difference frequency sees them. The window is 25 ns, after 400 ns in which the choke (about 40 ns with TERM_D and the load) and the DC blocks (about 150 ns through TERM_G and VGB) settle, in steps of 1 ps. The intercept is that of the worse product, and the bench fails unless every product rises 3 +- 0.3 dB per dB. A second transient reads the model as `make iip3-record` reads the transistors (below). Last it runs the transistor netlist of the whole IP at the same codes, with the logic's outputs held, for S21 and the noise figure.
 
-It takes 136 to 159 CPU seconds a corner. The figures below come from `signoff sim signoff/zandla.toml model --corner CORNER --samples 0` on commit 85961e9 (2026-12-24), with the drawn leaves extracted and the gain cells on the kit's RF model (rfmode = 1).
+It takes 119 to 156 CPU seconds a corner. The figures below come from the model bench in the CI run of commit c463a59 (2026-12-24, .ci/run on a clean clone), with the drawn leaves extracted and the gain cells on the kit's RF model (rfmode = 1) with their estimates.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21 at 2 GHz, model (dB) | 10.42 | 11.22 | 9.76 | 11.32 |
-| S21 at 2 GHz, transistors (dB) | 10.48 | 11.33 | 9.87 | 11.33 |
-| model.s21_err_db | 0.059 | 0.111 | 0.105 | 0.008 |
-| model.iip3_2g_dbm | 0.46 | -0.93 | 0.92 | 1.09 |
-| product slope (dB/dB) | 2.99 | 3.00 | 3.01 | 3.00 |
-| IIP3, read as the record reads (dBm) | 0.29 | -1.14 | 0.70 | 1.03 |
-| 3-dB band, model (GHz) | 9.66 | 9.51 | 9.46 | 9.76 |
-| 3-dB band, transistors (GHz) | 9.82 | 9.68 | 9.57 | 10.05 |
-| NF at 3 GHz, model (dB) | 3.60 | 2.83 | 4.13 | 2.90 |
-| NF at 3 GHz, transistors (dB) | 3.54 | 2.79 | 4.08 | 2.84 |
-| VGB decoupling C (pF) | 199.8 | 219.8 | 220.0 | 179.6 |
-| VGB conductance G (mS) | 19.8 | 18.1 | 15.5 | 26.5 |
-| VGB loop f0 (MHz), Q | 62.9, 0.54 | 95.9, 0.54 | 65.6, 0.54 | 64.0, 0.54 |
-| VGB fit, worst error (%) | 1.3 | 1.4 | 1.4 | 1.9 |
+| S21 at 2 GHz, model (dB) | 9.53 | 10.28 | 8.85 | 10.39 |
+| S21 at 2 GHz, transistors (dB) | 9.59 | 10.38 | 8.96 | 10.41 |
+| model.s21_err_db | 0.062 | 0.098 | 0.104 | 0.018 |
+| model.iip3_2g_dbm (worse product, lower) | 0.45 | -1.21 | 0.86 | 2.08 |
+| upper product (dBm) | 1.42 | -0.25 | 1.78 | 2.67 |
+| product slope (dB/dB) | 2.99 | 3.00 | 3.01 | 2.98 |
+| IIP3, read as the record reads, lower / upper (dBm) | 0.25 / 1.81 | -1.28 / 0.24 | 0.68 / 2.30 | 1.76 / 2.49 |
+| 3-dB band, model (GHz) | 10.48 | 10.38 | 10.55 | 10.23 |
+| 3-dB band, transistors (GHz) | 10.67 | 10.59 | 10.67 | 10.50 |
+| NF at 3 GHz, model (dB) | 3.88 | 3.10 | 4.45 | 3.14 |
+| NF at 3 GHz, transistors (dB) | 3.77 | 3.00 | 4.35 | 3.03 |
+| cell gm at 2 GHz, fitted (mS) | 40.6 | 44.9 | 38.3 | 43.8 |
+| VGB decoupling C (pF) | 199.9 | 219.9 | 220.0 | 179.7 |
+| VGB conductance G (mS) | 18.5 | 16.3 | 14.4 | 24.6 |
+| VGB loop f0 (MHz), Q | 83.9, 0.53 | 124.2, 0.52 | 86.8, 0.53 | 85.8, 0.53 |
+| VGB fit, worst error (%) | 1.3 | 1.4 | 1.4 | 1.2 |
 
-The model's band edge is 0.11 to 0.29 GHz below the transistors'. The two S21 curves agree within 0.12 dB up to 6 GHz at every corner, and within 0.25 dB up to 8 GHz. The cell's form follows the RF model's gate resistance and non-quasi-static charge without a change: on the bench's own Y-parameters at tt and ss_hot the fit holds Y11 within 0.5% and Y21 within 0.6% from 0.25 to 12 GHz.
+The model's band edge is 0.12 to 0.27 GHz below the transistors'. The two S21 curves agree within 0.12 dB up to 6 GHz at every corner, and within 0.13 dB up to 8 GHz (port1.txt of the model and of the transistors in the same run). The model's noise figure at 3 GHz is 0.10 to 0.11 dB above the transistors'.
 
 ## IIP3 of the transistors
 
@@ -68,10 +70,10 @@ The model's band edge is 0.11 to 0.29 GHz below the transistors'. The two S21 cu
 
 | figure | transistors | model, read as the record | model, settled |
 |---|---|---|---|
-| IIP3 at 2 GHz, tt, upper product (dBm) | 0.13 | 0.29 | 0.46 |
-| IIP3 at 2 GHz, tt, lower product (dBm) | 1.05 | 1.05 | 0.64 |
-| product slope (dB/dB) | 2.93 | 2.97 | 2.99 |
+| IIP3 at 2 GHz, tt, lower product (dBm) | 0.44 | 0.25 | 0.45 |
+| IIP3 at 2 GHz, tt, upper product (dBm) | 1.52 | 1.81 | 1.42 |
+| product slope (dB/dB) | 2.93 | 2.92 | 2.99 |
 
-The transistor figures are from `make iip3-record` on commit 8aabbb1 (2026-12-24), which took 1080 CPU seconds. Its upper product, the worse one, gave +0.13 dBm as the mean of -0.03, +0.07 and +0.35 dBm from the lowest level up. The model figures are from the model bench at tt above. After only 30 ns the choke and the DC blocks have not settled, and on the model that reads the lower product 0.4 dB high and the upper one 0.17 dB low. Moving the transistors' figure by the model's difference puts their settled intercept near +0.3 dBm, which has not been simulated.
+The transistor figures are from `make iip3-record` on commit c463a59 (2026-12-24), which took 1070 CPU seconds, at the codes that the search finds at tt (21 and 25). The lower product is the worse one on both, and like for like (the record's reading) the model is 0.19 dB under the transistors on it and 0.29 dB over them on the upper one. The model figures are from the model bench at tt above. After only 30 ns the choke and the DC blocks have not settled, and on the model that reads the lower product 0.2 dB low and the upper one 0.4 dB high. Moving the transistors' figure by the model's difference puts their settled lower-product intercept near +0.6 dBm, which has not been simulated.
 
-Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +2.6 dBm with the terminations linear, +2.2 dBm without the cells' square term, +2.2 dBm without the terminations' square terms, +2.4 dBm with the cells' cubic term alone, and +0.46 dBm with all of them. With VGB held as an ideal ground it reads +0.31 dBm, so at 40 MHz VGB's impedance moves the intercept by 0.15 dB. These come from the model bench's settled tone deck rerun with those parameters at zero (fit of the tt run above). On the kit's plain MOS model (commit b5acf63) the single cell followed its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
+Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +3.90 dBm with the terminations linear, +3.44 dBm without the cells' square term, +3.13 dBm without the terminations' square terms, +3.73 dBm with the cells' cubic term alone, and +0.45 dBm with all of them. With VGB held as an ideal ground (its decoupling set to 1 F) it reads +0.38 dBm, so at 40 MHz VGB's impedance moves the intercept by 0.07 dB. These come from the model bench's settled tone deck, at the bench's own levels, rerun with those parameters at zero on the fit of the tt model bench in the CI run of commit c463a59. On the kit's plain MOS model (commit b5acf63) the single cell followed its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
