@@ -126,7 +126,7 @@ The signed-off IP was read again for what its simulations leave out: the gain ce
      - Covered by
    * - The gain cell's gate resistance was never simulated: a 0.6 um Metal1 feed of about 7 ohm, a capacitance-only extraction, and cells on the MOS model without gate resistance. With 7 ohm in each gate the ripple at tt rose from 0.39 to 1.18 dB.
      - blocks ripple in silicon
-     - The pin sits on a 2 um Metal1 and Metal2 gate bar with runs up both sides: 0.22 ohm from the pin to the runs by hand (0.30 ohm at the kit's high sheet and via resistances). The input and the cascode are on the kit's RF model (rfmode = 1), which signoff carries into every extracted finger. `make rc-da-cell` (commit ddaa9ca, tt) extracts the cell with its wiring resistance: its input resistance at 5 GHz is 7.23 ohm against 6.18 capacitance-only, 1.05 ohm more, where the benches add 0.85 ohm above the leaf; the whole IP then gives S21 at 2 GHz 9.42 dB (9.59 capacitance-only), bandwidth 10.61 GHz (10.67), ripple 0.17 dB (0.17) and S11 -15.4 dB; at the upper bound of the gate capacitance 9.09 dB, 9.59 GHz and 0.59 dB, at the lower 9.75 dB, 11.62 GHz, 0.61 dB and -13.5 dB.
+     - The pin sits on a 2 um Metal1 and Metal2 gate bar with 2.5 um Metal1 runs up both sides. By hand, the bar runs 8 um from the pin's edge to each run, 4 squares of Metal1 and Metal2 in parallel, 0.20 ohm a side and 0.10 ohm for the two sides together at the sheet resistances of the kit's Magic extraction rules (110 and 88 mohm/sq), 0.12 ohm at their high corner (135 and 103). The input and the cascode are on the kit's RF model (rfmode = 1), which signoff carries into every extracted finger. `make rc-da-cell` (commit ddaa9ca, tt) extracts the cell with its wiring resistance: its input resistance at 5 GHz is 7.23 ohm against 6.18 capacitance-only, 1.05 ohm more, where the benches add 0.85 ohm above the leaf. Magic's rc extraction gives poly no sheet resistance but counts every poly contact (15 ohm nominal, 0.21 ohm for the 70), which the RF model's rgo (its gate resistance besides the poly sheet) also stands for, so that run's gate, about 3.0 ohm with the RF model's 1.97, sits above the hand figure of 2.33 ohm (2.82 at the high corner) and is the upper estimate; the whole IP then gives S21 at 2 GHz 9.42 dB (9.59 capacitance-only), bandwidth 10.61 GHz (10.67), ripple 0.17 dB (0.17) and S11 -15.4 dB; at the upper bound of the gate capacitance 9.09 dB, 9.59 GHz and 0.59 dB, at the lower 9.75 dB, 11.62 GHz, 0.61 dB and -13.5 dB.
      - cell_input_resistance in signoff/zandla_core.toml; every RF row on the RF model; the rc run outside CI.
    * - The RF model's gate resistance depended on the instance split: its 40 ohm rgo comes once per instance, so 35 single-finger instances and one 35-finger instance differ by 39 ohm of gate resistance and 3.3 GHz of bandwidth at ss_hot.
      - the bandwidth was the extractor's, not the layout's

@@ -111,7 +111,7 @@ Fix: the cell carries gm2 and each termination a square and a cubic term, all fr
 
 ## Gate feed resistance of the gain cell
 The cell's gate was fed by Metal1 0.6 um wide and 29 um long, about 7 ohm (8.6 at the high sheet corner), and the cells ran on the MOS model without gate resistance. The capacitance-only extraction saw neither. Three extracted cells on the lines with 7 ohm in each gate lost 1 GHz of bandwidth at tt, and the ripple rose from 0.39 to 1.18 dB.
-Fix: the pin sits on a 2 um Metal1 and Metal2 gate bar along the cell's bottom edge, with 2.5 um runs up both sides, 0.22 ohm from the pin to the runs (0.30 at the high corner) by hand calculation. The input and the cascode are on the kit's RF model (rfmode = 1), which signoff carries into every extracted finger.
+Fix: the pin sits on a 2 um Metal1 and Metal2 gate bar along the cell's bottom edge, with 2.5 um runs up both sides, about 0.10 ohm from the pin to the two runs (0.12 at the high sheet corner) by hand calculation. The input and the cascode are on the kit's RF model (rfmode = 1), which signoff carries into every extracted finger.
 
 ## Gate resistance decided by the instance split
 The RF model adds its 40 ohm rgo once per instance. Magic's 35 single-finger instances gave the gate 1.97 ohm, one 35-finger instance would give 40.8 ohm, and bandwidth at ss_hot moved from 9.57 to 6.23 GHz between the two (held codes, 10 um fingers).
