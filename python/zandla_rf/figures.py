@@ -86,17 +86,20 @@ def gain_low_edge(frequency, gain_db, tolerance=0.75, band=PASSBAND):
     return _low_edge(frequency, gain_db, centre - tolerance, centre + tolerance, band[1])
 
 
+def _stability_terms(network, figure):
+    """S11, S12, S21, S22 and Delta of a two-port whose loop S12 S21 is nowhere zero."""
+    if network.nports != 2:
+        raise ValueError(f"{figure} needs a two-port, got {network.nports} ports")
+    s11, s12, s21, s22 = (network.s[:, i, j] for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    if np.any(np.abs(s12 * s21) == 0):
+        raise ValueError(f"S12 S21 is zero at some frequency, {figure} undefined")
+    return s11, s12, s21, s22, s11 * s22 - s12 * s21
+
+
 def stability(network):
     """Rollett factor K (scikit-rf's Network.stability) and |Delta| at each frequency of a two-port."""
-    if network.nports != 2:
-        raise ValueError(f"K needs a two-port, got {network.nports} ports")
-    s11 = network.s[:, 0, 0]
-    s12 = network.s[:, 0, 1]
-    s21 = network.s[:, 1, 0]
-    s22 = network.s[:, 1, 1]
-    if np.any(np.abs(s12 * s21) == 0):
-        raise ValueError("S12 S21 is zero at some frequency, K undefined")
-    return np.asarray(network.stability, dtype=float), np.abs(s11 * s22 - s12 * s21)
+    *_, delta = _stability_terms(network, "K")
+    return np.asarray(network.stability, dtype=float), np.abs(delta)
 
 
 def mu_factors(network):
@@ -105,16 +108,8 @@ def mu_factors(network):
     The two-port is unconditionally stable where either exceeds 1, and a larger
     value is a larger margin, which K does not tell.
     """
-    if network.nports != 2:
-        raise ValueError(f"mu needs a two-port, got {network.nports} ports")
-    s11 = network.s[:, 0, 0]
-    s12 = network.s[:, 0, 1]
-    s21 = network.s[:, 1, 0]
-    s22 = network.s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
+    s11, s12, s21, s22, delta = _stability_terms(network, "mu")
     loop = np.abs(s12 * s21)
-    if np.any(loop == 0):
-        raise ValueError("S12 S21 is zero at some frequency, mu undefined")
     mu_input = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + loop)
     mu_output = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + loop)
     return mu_input, mu_output

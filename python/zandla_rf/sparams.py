@@ -55,6 +55,15 @@ def s_network(frequency, port1_drive, port2_drive, resistance=50.0, amplitude=1.
     )
 
 
+def _read_drive(path, nodes):
+    """Frequency and the port voltages (V1, V2) of one ac run's wrdata table."""
+    frequency, vectors = read_wrdata(path, nodes)
+    for node in nodes:
+        if not np.iscomplexobj(vectors[node]):
+            raise ValueError(f"{path}: {node} is real, expected ac data")
+    return frequency, [vectors[node] for node in nodes]
+
+
 def read_s_network(port1_path, port2_path, nodes=("v(p1)", "v(p2)"),
                    resistance=50.0, amplitude=1.0):
     """Read the wrdata tables of the two ac runs and build the network.
@@ -62,35 +71,19 @@ def read_s_network(port1_path, port2_path, nodes=("v(p1)", "v(p2)"),
     `nodes` names the port 1 and port 2 voltage vectors as written in both
     tables.
     """
-    frequency, drive1 = read_wrdata(port1_path, nodes)
-    frequency2, drive2 = read_wrdata(port2_path, nodes)
+    frequency, drive1 = _read_drive(port1_path, nodes)
+    frequency2, drive2 = _read_drive(port2_path, nodes)
     if frequency.shape != frequency2.shape or not np.allclose(
         frequency, frequency2, rtol=1e-9, atol=0
     ):
         raise ValueError(
             f"{port1_path} and {port2_path} do not share one frequency sweep"
         )
-
-    for path, vectors in ((port1_path, drive1), (port2_path, drive2)):
-        for node in nodes:
-            if not np.iscomplexobj(vectors[node]):
-                raise ValueError(f"{path}: {node} is real, expected ac data")
-
-    return s_network(
-        frequency,
-        [drive1[node] for node in nodes],
-        [drive2[node] for node in nodes],
-        resistance,
-        amplitude,
-    )
+    return s_network(frequency, drive1, drive2, resistance, amplitude)
 
 
 def read_forward(port1_path, nodes=("v(p1)", "v(p2)"), resistance=50.0, amplitude=1.0):
     """S11 and S21 from the wrdata table of the run that drives port 1 alone."""
-    frequency, drive = read_wrdata(port1_path, nodes)
-    for node in nodes:
-        if not np.iscomplexobj(drive[node]):
-            raise ValueError(f"{port1_path}: {node} is real, expected ac data")
-    network = s_network(frequency, [drive[node] for node in nodes],
-                        [np.zeros_like(drive[node]) for node in nodes], resistance, amplitude)
+    frequency, drive = _read_drive(port1_path, nodes)
+    network = s_network(frequency, drive, [np.zeros_like(voltage) for voltage in drive], resistance, amplitude)
     return network.f, network.s[:, 0, 0], network.s[:, 1, 0]
