@@ -26,9 +26,9 @@ Brefg refg_s 0 V=v(vgb)+0.0125
 Rrefg refg_s refg 10
 
 * drain replica: RT at VDD + 15 mV, 250 uA out of RD, REFD at VDD - 35 mV.
-* The cells' 10.6 mA drops 10.6 mV in the choke's 1 ohm, which puts the line end of
-* TERM_D at VDD - 10.6 mV. Its small-signal conductance is the channel's at that end,
-* so the replica is centred 10 mV below VDD.
+* The cells' current through the choke, about 10 mA, drops about 10 mV in its 1 ohm, which
+* puts the line end of TERM_D that far under VDD. Its small-signal conductance is the
+* channel's at that end, so the replica is centred 10 mV below VDD.
 Brt rt_s 0 V=v(vdd)+0.015
 Rrt rt_s rt 0.1
 Ird rd 0 dc 250u pwl(0 {250u*ramp_start} 200n 250u)

@@ -33,9 +33,6 @@ CODES = [f"code_g{bit}" for bit in range(6)] + [f"code_d{bit}" for bit in range(
 DIGITAL_PORTS = ["clk", "rst_n", "cmp", *CODES, "sel", "swap", "cmp_en", "done", "vdd", "vss"]
 CONTROLS = ["sel", "swap", "cmp_en"]
 
-# IREF, drawn from the supply by the bench (bench_common.spice)
-IREF_MA = 0.1
-
 # Trim runs 128 wait cycles and four 12-cycle searches at 50 MHz after the supply ramp
 TRIM_STOP = 3.9e-6
 NOISE_GROUPS = {
@@ -174,7 +171,8 @@ let cells_ma = 1000*i(l.xdut.xan.xamp.xdl.x1.l1)
 let choke_ma = 1000*i(l.xdut.xan.xamp.xch.l1)
 let dac_g_ma = 1000*abs(@n.xdut.xan.xdacs.xrg.nr1[ibody])
 let dac_d_ma = 1000*abs(@n.xdut.xan.xdacs.xrd.nr1[ibody])
-print supply_ma cells_ma choke_ma dac_g_ma dac_d_ma
+let iref_ma = 1000*@iref[current]
+print supply_ma cells_ma choke_ma dac_g_ma dac_d_ma iref_ma
 ac dec 40 1meg 20g
 wrdata port1.txt v(p1) v(p2)
 
@@ -283,7 +281,7 @@ def main():
     deck, temp = ac_deck(env, levels, corner)
     log = ngspice(BENCH, deck, folder, "ac")
     ac = values(BENCH, log, [r"v\(vgb\)", r"v\(rfin\)", r"v\(rfout\)", "rterm_g_100m", "rterm_d_100m",
-                             "supply_ma", "cells_ma", "choke_ma", "dac_g_ma", "dac_d_ma"])
+                             "supply_ma", "cells_ma", "choke_ma", "dac_g_ma", "dac_d_ma", "iref_ma"])
     vgb_ac = ac[r"v\(vgb\)"]
 
     # The ac run rebuilds the circuit, so its mismatch draws must be the trim run's.
@@ -314,8 +312,8 @@ def main():
         "choke_ma": ac["choke_ma"],
         "dac_g_ma": ac["dac_g_ma"],
         "dac_d_ma": ac["dac_d_ma"],
-        "iref_ma": IREF_MA,
-        "rest_ma": ac["supply_ma"] - ac["cells_ma"] - ac["dac_g_ma"] - ac["dac_d_ma"] - IREF_MA,
+        "iref_ma": ac["iref_ma"],
+        "rest_ma": ac["supply_ma"] - ac["cells_ma"] - ac["dac_g_ma"] - ac["dac_d_ma"] - ac["iref_ma"],
     }
     if corner:
         figures.update(two_port(folder, temp))
