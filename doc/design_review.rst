@@ -114,7 +114,7 @@ After the mend the terms are, for TERM_G at ss_cold, where they are largest: the
 Review of the built specification
 ---------------------------------
 
-The signed-off IP was read again for what its simulations leave out: the gain cell's gate resistance and the bounds of its extracted gate capacitance, the isolbox's n-well, the band's low edge, the model's tones and the datasheet. The figures below are from the CI run that the README names (commit c463a59), unless a row names another run.
+The signed-off IP was read again for what its simulations leave out: the gain cell's gate resistance and the bounds of its extracted gate capacitance, the isolbox's n-well, the band's low edge, the model's tones and the datasheet. The figures below are from the CI run that the README names (commit 927fe9c), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -158,5 +158,5 @@ The signed-off IP was read again for what its simulations leave out: the gain ce
      - the datasheet.
    * - The RF model costs CPU: a trim transient about a third more, a held-code .ac about half more.
      - CI's time limit
-     - rf's trim transient takes the cells off the RF model (rfmode = 0), and the searches' DC runs do too; every small-signal, noise and tone figure is on the RF model. The startup bench trims on the RF model, and the two land on the same codes at every corner (tt 21 and 25, ss_cold 48 and 11, ss_hot 33 and 12, ff_cold 14 and 37, gate and drain). Mismatch samples run the forward transfer alone, and the bound bench and the reset codes' run drive port 1 alone. CI took 33 minutes 15 seconds on 8 cores, 12,240 CPU seconds of benches.
+     - rf's trim transient takes the cells off the RF model (rfmode = 0), and the searches' DC runs do too; every small-signal, noise and tone figure is on the RF model. The startup bench trims on the RF model, and the two land on the same codes at every corner (tt 21 and 25, ss_cold 48 and 11, ss_hot 33 and 12, ff_cold 14 and 37, gate and drain). Mismatch samples run the forward transfer alone, and the bound bench and the reset codes' run drive port 1 alone. CI took 34 minutes 1 second on 8 cores, 12,628 CPU seconds of benches.
      - the datasheet's code comparison; bench CPU times and CI's wall time in the README.

@@ -24,7 +24,7 @@ Each termination is 16 rppd units in parallel with 16 triode units (an NMOS in i
 The binding rows are judged on the extracted core with the lines, at the corners of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models). The crossings beyond them (fast and hot at both supplies, each process against the opposite passives) are in doc/crossings.md: every row that those runs judge holds there except cell_gm, the project's own row on one gain cell, which gives 37.8 mS against 38 at fast and hot (doc/failures.md, with the whole IP's bound figures at that crossing).
 
 <!-- results: written by tools/results_table.py -->
-From CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24. The drawn leaves are their extraction, every other block its schematic.
+From CI run (.ci/run on a clean clone) of commit 927fe9c, 2026-12-24. The drawn leaves are their extraction, every other block its schematic.
 
 | row | what | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ From CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24. The drawn 
 | term_drain_error | TERM_D's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | -0.5568 | -0.55684 | tt | met on the schematic |
 | term_gate_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -2.6482 | tt sample 6 | met on the schematic |
 | term_drain_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -0.67872 | tt sample 4 | met on the schematic |
-| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | 0.0236 | -0.066 | ff_cold | met on the schematic |
+| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | 0.0238 | -0.066 | ff_cold | met on the schematic |
 | vgb_against_bias | VGB in the whole IP against the bias block alone | at least -5, at most 5 mV | 0.0573 | 0.0653 | ss_hot | met on the schematic |
 | mirror | worst cell current against 35 IREF | at most 5 % | 0.1878 | 1.1428 | ss_cold | met on the schematic |
 | mirror_fast_hot | the same with fast devices at 85 C, at both supply ends | at most 5 % |  | 0.52557 | ff_cold temp=85 vdd=1.32 | met on the schematic |
@@ -91,21 +91,21 @@ The drawn leaves alone (signoff/zandla_core.toml, extracted):
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| bias | 6 | 31 to 52 |
-| bound | 4 | 39 to 65 |
+| bias | 6 | 35 to 50 |
+| bound | 4 | 44 to 66 |
 | logic | 1 | 1 to 1 |
-| model | 4 | 119 to 156 |
-| rf | 14 | 376 to 770 |
-| search | 34 | 33 to 62 |
-| startup | 4 | 592 to 672 |
-| trim | 4 | 161 to 183 |
+| model | 4 | 113 to 179 |
+| rf | 14 | 362 to 746 |
+| search | 34 | 43 to 80 |
+| startup | 4 | 640 to 711 |
+| trim | 4 | 181 to 220 |
 <!-- end of results -->
 
 Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, with the gain cells on the kit's RF model and their load estimates, and every other block from its schematic. signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. IIP3 and model agreement come from the behavioural model fitted at each corner (doc/model.md), and the logic and flow rows from TERM_CAL's cocotb bench and its OpenROAD flow. Both stretch rows, S22 and the 10 GHz band, are met. The rows after bandwidth_stretch are the project's own: each termination's error after the trim and after a search by operating points, VGB during start-up, the mirror and VGBS, the settling and decisions of the comparator and DACs, and the S-parameters at both bounds of the cells' gate capacitance (bound bench: every finger at pre_layout = 1, which holds the kit's whole overlap besides Magic's coupling, and the extraction with no load estimate). The gain cell's rows on the drawn leaf alone are its transconductance and its input resistance at 5 GHz, which holds the gate resistance between the drawn figure and 3 ohm over it.
 
 In that run signoff/zandla.toml ended SIGNOFF PASS with its four planted faults caught, and signoff/zandla_core.toml ended SIGNOFF OPEN on term_gate's LVS alone, with its two planted faults caught: signoff stops at term_gate's isolbox, and `make lvs-term-gate` runs the kit's KLayout deck on it instead (signoff/pending). The n-well of term_gate's isolbox is taken from Magic's extraction, and the step that writes term_gate's netlist stops on a floating n-well (planted fault nwell_ring_open).
 
-That `.ci/run` took 33 minutes 15 seconds of wall time on 8 cores, from 06:29 to 07:02 UTC: 3 minutes for set-up and make test, 27 minutes (1611 s) for zandla's rows, 5 minutes (307 s) for its faults, and under a minute for zandla_core. The benches took 12,240 CPU seconds (the table above; the flow prints no CPU time). The rf runs, each a trim transient of the whole IP from a supply ramp, take half of it. The trim transients in rf run with the gain cells off the RF model, which costs a transient a third more CPU and moves no code: the startup bench trims on the RF model, and tools/datasheet.py compares its codes with rf's at every corner (doc/datasheet.md). Every small-signal, noise and tone figure is on the RF model.
+That `.ci/run` took 34 minutes 1 second of wall time on 8 cores, from 07:28 to 08:02 UTC: 28 minutes (1661 s) for zandla's rows, 5 minutes (309 s) for its faults, and about 70 seconds for set-up, make test and zandla_core together. The benches took 12,628 CPU seconds (the table above; the flow prints no CPU time). An earlier clean-clone run of commit c463a59, whose benches differ only in how rf reads IREF's current, took 33 minutes 15 seconds and gave the same figures but for the last digits of three trim-transient figures (DONE's time at two corners, VGB at the first decision at tt). The rf runs, each a trim transient of the whole IP from a supply ramp, take half of it. The trim transients in rf run with the gain cells off the RF model, which costs a transient a third more CPU and moves no code: the startup bench trims on the RF model, and tools/datasheet.py compares its codes with rf's at every corner (doc/datasheet.md). Every small-signal, noise and tone figure is on the RF model.
 
 With the gain cell's wiring resistance extracted (`make rc-da-cell` on commit ddaa9ca, tt, outside CI) the whole IP gives 9.42 dB at 2 GHz, a 10.61 GHz band and 0.17 dB of ripple, and 0.59 dB of ripple at the upper bound of the gate capacitance (doc/design_review.rst).
 

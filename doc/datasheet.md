@@ -45,7 +45,7 @@ The clock must run while the trim does, about 3.6 us from reset. It can stop onc
 ## Electrical characteristics
 
 <!-- electrical: written by tools/datasheet.py -->
-From CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24, at the corners tt, ss_cold, ss_hot and ff_cold; min and max are over the four, typ is tt. Extracted: the whole IP with the drawn leaves from their extraction and every other block from its schematic. Model: the behavioural model fitted at each corner.
+From CI run (.ci/run on a clean clone) of commit 927fe9c, 2026-12-24, at the corners tt, ss_cold, ss_hot and ff_cold; min and max are over the four, typ is tt. Extracted: the whole IP with the drawn leaves from their extraction and every other block from its schematic. Model: the behavioural model fitted at each corner.
 
 | figure | min | typ | max | unit | netlist | bench figure |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The startup bench's supply power at tt, averaged over 100 ns after DONE, is 13.9
 
 IIP3 of the transistor netlist at tt (`make iip3-record` on commit c463a59, 2026-12-24): +0.44 dBm, products rising 2.93 dB per dB.
 
-Drawn leaves (CI run (.ci/run on a clean clone) of commit c463a59, 2026-12-24):
+Drawn leaves (CI run (.ci/run on a clean clone) of commit 927fe9c, 2026-12-24):
 
 | leaf | copies | area |
 |---|---|---|

@@ -35,13 +35,13 @@ TERM_G returns into VGB, which is decoupled by 200 pF and driven by the bias blo
 
 where C is the decoupling and G the bias block's output conductance, which its loop loses above the natural frequency f0. Y is read in the amplifier at the searched codes from 1 MHz to 5 GHz. A current is driven into VGB, and TERM_G's own current into VGB (the line current into its end) is added to it, so that the sum over VGB leaves TERM_G out. The fit is on the relative error, and the bench fails if any point is off by more than 5%. The gate bias makes no noise, since the decoupling shorts the bias block's noise in the band.
 
-At tt VGB is 54 ohm at 1 MHz, 41 ohm at 21 MHz and 24 ohm at 42 MHz, and above 100 MHz the decoupling alone (the model bench's reading in the CI run of commit c463a59). When this reading was added (commit 227f3cb), an .ac of the bias block, the decoupling, TERM_G's well and the trim DACs alone, at the same operating point, agreed with it within 0.25% from 100 kHz to 20 GHz; that check has not been repeated since the bias reference moved to one 8 um finger.
+At tt VGB is 54 ohm at 1 MHz, 41 ohm at 21 MHz and 24 ohm at 42 MHz, and above 100 MHz the decoupling alone (the model bench's reading in the CI run of commit 927fe9c). When this reading was added (commit 227f3cb), an .ac of the bias block, the decoupling, TERM_G's well and the trim DACs alone, at the same operating point, agreed with it within 0.25% from 100 kHz to 20 GHz; that check has not been repeated since the bias reference moved to one 8 um finger.
 
 ## The model bench
 
 `model` is a command bench in signoff/zandla.toml. At each corner it runs the trim searches by operating points as the search bench does, reads both terminations, VGB and the bias at those codes, sweeps each termination alone at its code, and simulates one extracted da_cell at that bias (gate at VGB, drain at the middle cell's DC level, cascode gate at VDD through 1 kohm) for its Y-parameters, noise and DC transfer. It then runs the model's S-parameters and noise, and a two-tone transient of the model with tones at 2.00 and 2.04 GHz, at four levels 40 to 25 dB below the intercept that the fitted cubic predicts. The ports carry the transistor benches' DC blocks (1 nF at RFIN, 68 pF at RFOUT, read from benches/bench_common.spice), since the difference frequency sees them. The window is 25 ns, after 400 ns in which the choke (about 40 ns with TERM_D and the load) and the DC blocks (about 150 ns through TERM_G and VGB) settle, in steps of 1 ps. The intercept is that of the worse product, and the bench fails unless every product rises 3 +- 0.3 dB per dB. A second transient reads the model as `make iip3-record` reads the transistors (below). Last it runs the transistor netlist of the whole IP at the same codes, with the logic's outputs held, for S21 and the noise figure.
 
-It takes 119 to 156 CPU seconds a corner. The figures below come from the model bench in the CI run of commit c463a59 (2026-12-24, .ci/run on a clean clone), with the drawn leaves extracted and the gain cells on the kit's RF model (rfmode = 1) with their estimates.
+It takes 113 to 179 CPU seconds a corner. The figures below come from the model bench in the CI run of commit 927fe9c (2026-12-24, .ci/run on a clean clone), with the drawn leaves extracted and the gain cells on the kit's RF model (rfmode = 1) with their estimates.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -76,4 +76,4 @@ The model's band edge is 0.12 to 0.27 GHz below the transistors'. The two S21 cu
 
 The transistor figures are from `make iip3-record` on commit c463a59 (2026-12-24), which took 1070 CPU seconds, at the codes that the search finds at tt (21 and 25). The lower product is the worse one on both, and like for like (the record's reading) the model is 0.19 dB under the transistors on it and 0.29 dB over them on the upper one. The model figures are from the model bench at tt above. After only 30 ns the choke and the DC blocks have not settled, and on the model that reads the lower product 0.2 dB low and the upper one 0.4 dB high. Moving the transistors' figure by the model's difference puts their settled lower-product intercept near +0.6 dBm, which has not been simulated.
 
-Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +3.90 dBm with the terminations linear, +3.44 dBm without the cells' square term, +3.13 dBm without the terminations' square terms, +3.73 dBm with the cells' cubic term alone, and +0.45 dBm with all of them. With VGB held as an ideal ground (its decoupling set to 1 F) it reads +0.38 dBm, so at 40 MHz VGB's impedance moves the intercept by 0.07 dB. These come from the model bench's settled tone deck, at the bench's own levels, rerun with those parameters at zero on the fit of the tt model bench in the CI run of commit c463a59. On the kit's plain MOS model (commit b5acf63) the single cell followed its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
+Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +3.90 dBm with the terminations linear, +3.44 dBm without the cells' square term, +3.13 dBm without the terminations' square terms, +3.73 dBm with the cells' cubic term alone, and +0.45 dBm with all of them. With VGB held as an ideal ground (its decoupling set to 1 F) it reads +0.38 dBm, so at 40 MHz VGB's impedance moves the intercept by 0.07 dB. These come from the model bench's settled tone deck, at the bench's own levels, rerun with those parameters at zero on the fit of the tt model bench in the CI run of commit c463a59, whose fit is the same as that of 927fe9c. On the kit's plain MOS model (commit b5acf63) the single cell followed its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
