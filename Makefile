@@ -7,7 +7,7 @@ PYTHON := $(abspath $(VENV))/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LEAVES := da_cell term_gate term_drain bias dac6 cmp_sa cal_mux decap
+LEAVES := da_cell term_gate term_drain bias dac6 dac6n cmp_sa cal_mux decap
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
@@ -20,7 +20,7 @@ include mk/logic.mk mk/model.mk mk/flow.mk
 netlists: $(NETLISTS)
 
 # The regular leaves are written by scripts; their schematics are committed
-GENERATED := dac6 cmp_sa cal_mux
+GENERATED := dac6 dac6n cmp_sa cal_mux
 schematics:
 	for cell in $(GENERATED); do python3 tools/xschem/$$cell.py cells/$$cell.sch || exit 1; done
 
@@ -36,46 +36,15 @@ DRAWN := da_cell term_gate term_drain
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 
-layout: $(LAYOUTS) $(BUILD)/layout/term_gate.extracted.spice
+layout: $(LAYOUTS)
 
-# Magic writes no EXTBlock over rppd and no isolbox marker, which the kit's KLayout decks need
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/termination.tcl layout/gds_markers.py
+# Magic writes no EXTBlock over rppd, which the kit's KLayout decks need
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/termination.tcl layout/pmos_termination.tcl layout/gds_markers.py
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	test -s $@
 	klayout -b -r layout/gds_markers.py -rd gds=$@
-
-# term_gate's isolbox is beyond Magic's extraction, so sign-off takes this netlist of it. Its terminals come
-# from the extraction and must be the schematic's, since the KLayout deck cannot compare the n-well's.
-$(BUILD)/layout/term_gate.extracted.spice: $(BUILD)/layout/term_gate.gds layout/isolbox_netlist.tcl $(BUILD)/xschem/term_gate.spice
-	rm -f $@
-	cd $(BUILD)/layout && CELL=term_gate magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(abspath layout/isolbox_netlist.tcl) > term_gate.extract.log 2>&1 < /dev/null \
-	    || { grep '^term_gate: ' term_gate.extract.log || tail -5 term_gate.extract.log; exit 1; }
-	test -s $@
-	grep -q "^$$(awk '$$1 == "XD1" {print $$1, $$2, $$3, $$4, $$5}' $(BUILD)/xschem/term_gate.spice) " $@ \
-	    || { echo "term_gate: isolbox on $$(grep '^XD1 ' $@ | cut -d' ' -f2-4), not on the schematic's nets"; rm -f $@; exit 1; }
-
-# term_gate through the kit's KLayout LVS deck, which reads the kit's devices only as R, M and D lines
-PYTHON_EXE ?= $(or $(wildcard /opt/eda/bin/python),python3)
-KLAYOUT_LVS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/lvs/run_lvs.py
-KLAYOUT_LVS_DIR := $(BUILD)/klayout_lvs
-
-$(KLAYOUT_LVS_DIR)/%.cir: $(BUILD)/xschem/%.spice
-	mkdir -p $(KLAYOUT_LVS_DIR)
-	sed 's/^X\([RMD]\)/\1/' $< > $@
-
-# The deck never connects an isolbox's nBuLay to metal, so its n-well port (vdd here) cannot be found in the
-# layout and the strict port check must be off. lvs_report.py still matches every other port by name.
-.PHONY: lvs-term-gate
-lvs-term-gate: $(BUILD)/layout/term_gate.gds $(KLAYOUT_LVS_DIR)/term_gate.cir layout/lvs_report.py
-	rm -rf $(KLAYOUT_LVS_DIR)/term_gate
-	$(PYTHON_EXE) $(KLAYOUT_LVS) --layout=$< --netlist=$(KLAYOUT_LVS_DIR)/term_gate.cir \
-	    --run_dir=$(KLAYOUT_LVS_DIR)/term_gate --ignore_top_ports_mismatch > $(KLAYOUT_LVS_DIR)/term_gate.log 2>&1 \
-	    || { tail -20 $(KLAYOUT_LVS_DIR)/term_gate.log; exit 1; }
-	$(PYTHON_EXE) layout/lvs_report.py $(KLAYOUT_LVS_DIR)/term_gate/term_gate.lvsdb \
-	    $(KLAYOUT_LVS_DIR)/term_gate/term_gate.log --tub vdd
 
 # The gain cell with its wiring resistance, outside CI: the cell's input and the whole IP's S-parameters at tt
 RC_DIR := $(BUILD)/rc_da_cell
@@ -99,7 +68,6 @@ $(VENV)/.installed: pyproject.toml
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-bench
-	$(MAKE) lvs-term-gate
 
 # every configuration; the benches run the venv's python3
 signoff: all

@@ -21,7 +21,7 @@ Rcas vcas_s vcas 1k
 * of error there moves the trimmed termination by 4% (gate) or 2% (drain).
 Brr rr_s 0 V=v(vgb)-0.0125
 Rrr rr_s rr 0.1
-Irg 0 rg dc 127u pwl(0 {127u*ramp_start} 200n 127u)
+Irg 0 rg dc 126u pwl(0 {126u*ramp_start} 200n 126u)
 Brefg refg_s 0 V=v(vgb)+0.0125
 Rrefg refg_s refg 10
 

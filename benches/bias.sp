@@ -1,6 +1,5 @@
 zandla bias bench: mirror loop gain, cell currents against 35 IREF, VGBS against VGB
-.include spice/lines.spice
-.include spice/da_core.spice
+.include spice/zandla.spice
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -9,7 +8,7 @@ Iref vdd iref 100u
 * loop broken between VGB and the reference's gate, where VGB's source
 * impedance (200 pF) is far below the gate's load
 Vinj vgr vgb dc 0 ac 1
-Xbias iref vgb vgr vgbs vdd 0 bias
+Xbias iref vgb vgr vgbs dsink vdd 0 bias
 Xdec vgb vdd 0 decap
 
 * the load on VGB: gate line, cells, TERM_G and the input port's DC block
@@ -30,9 +29,8 @@ Rrr rr vgb 200
 Rrt rt vdd 200
 Rrd rd vdd 200
 
-* the gate DAC's string into the VGB copy, at code 0
-Xdacg 0 0 0 0 0 0 ctlg_dac vdd dacg_lo vdd 0 dac6
-XRg dacg_lo vgbs 0 rppd w=9e-6 l=2.3e-6
+* both DAC strings, at code 0
+Xdacs 0 0 0 0 0 0 0 0 0 0 0 0 ctlg_dac ctld_dac vgbs dsink vdd 0 trim_dacs
 
 .control
 set num_threads=1

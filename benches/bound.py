@@ -54,8 +54,8 @@ def main():
     wiring = not arguments.wiring_extracted
     bases = [basis for basis in BASES if basis != "nominal" or arguments.nominal]
     env, folder = environment(BENCH)
-    _, sides = searches(BENCH, env, folder)
-    codes = {side: code for side, (_, _, code) in sides.items()}
+    sides = searches(BENCH, env, folder)
+    codes = {side: code for side, (_, _, _, code) in sides.items()}
     levels = held_levels(codes)
 
     figures = {"code_g": codes["g"], "code_d": codes["d"]}

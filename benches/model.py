@@ -119,9 +119,9 @@ wrdata gate_bias.txt yb
 
 def searched_codes(env, folder):
     """Each DAC's code after its SAR search, and that tap's voltage."""
-    _, sides = searches(BENCH, env, folder)
-    codes = {side: code for side, (_, _, code) in sides.items()}
-    controls = {side: tap[code] for side, (tap, _, code) in sides.items()}
+    sides = searches(BENCH, env, folder)
+    codes = {side: code for side, (_, _, _, code) in sides.items()}
+    controls = {side: tap[code] for side, (_, tap, _, code) in sides.items()}
     return codes, controls
 
 
@@ -169,7 +169,7 @@ Vendg gend 0 {vgb:.6f}
 Vendd dend 0 {dend:.6f}
 
 * replicas idle
-Xg gend vgb ctlg vgb vgb vgb vdd 0 term_gate
+Xg gend vgb ctlg vgb vgb 0 term_gate
 Xd dend vdd ctld vdd vdd 0 term_drain
 
 .control

@@ -8,20 +8,20 @@ Vdd vdd 0 {vdd}
 Vgb vgb 0 {vgb}
 
 * gate termination at VGB, like the gate line; replica held at VGB.
-* The gate DAC spans VGB + 0.05 (VDD - VGB) to VDD, 64 taps below the top.
-.param lsbg = {0.95*(vdd - vgb)/64}
-Vctlg0 ctlg0 0 {vdd - 64*lsbg}
-Vctlg63 ctlg63 0 {vdd - lsbg}
+* The gate DAC's taps are VGB (64 - code)/160, from its 96-unit offset and 64-unit string.
+Vctlg0 ctlg0 0 {0.4*vgb}
+Vctlg63 ctlg63 0 {0.4*vgb/64}
 Vtg0 tg0 0 dc {vgb} ac 1
 Vtg63 tg63 0 dc {vgb} ac 1
-Xg0 tg0 vgb ctlg0 vgb vgb vgb vdd 0 term_gate
-Xg63 tg63 vgb ctlg63 vgb vgb vgb vdd 0 term_gate
+Xg0 tg0 vgb ctlg0 vgb vgb 0 term_gate
+Xg63 tg63 vgb ctlg63 vgb vgb 0 term_gate
 
 * drain termination at VDD, like the drain line; replica held at VDD.
-* The drain DAC spans 0.35 VDD (PMOS fully on) to VDD.
-.param lsbd = {0.65*vdd/64}
-Vctld0 ctld0 0 {0.35*vdd}
-Vctld63 ctld63 0 {vdd - lsbd}
+* The drain string's end sits a follower's Vgs and a mirrored drop under VDD, 1.18 to 1.28 VGB
+* at the corners (search bench), and code k is 136 - k of its 136 units under VDD.
+.param drive = {1.23*vgb/136}
+Vctld0 ctld0 0 {vdd - 136*drive}
+Vctld63 ctld63 0 {vdd - 73*drive}
 Vtd0 td0 0 dc {vdd} ac 1
 Vtd63 td63 0 dc {vdd} ac 1
 Xd0 td0 vdd ctld0 vdd vdd 0 term_drain

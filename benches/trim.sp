@@ -1,9 +1,10 @@
 * zandla trim bench: DACs, mux and comparator working together
 
 * supply and bias, with VGB's decoupling
+.include spice/zandla.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xbias iref vgb vgb vgbs vdd 0 bias
+Xbias iref vgb vgb vgbs dsink vdd 0 bias
 Xdec vgb vdd 0 decap
 
 * clock and comparator enable
@@ -12,26 +13,31 @@ Vclk clk_source 0 pulse({vdd} 0 10n 0.1n 0.1n 9.9n 20n)
 Rclk clk_source clk 50
 Ven en 0 pulse(0 {vdd} 20.1n 0.1n 0.1n 19.9n 40n)
 
-* code, sel and swap
-* They change just after a rising clock edge, one bit every 40 ns.
-Vcode0 code0 0 pwl(0 0 160.2n 0 160.3n {vdd} 200.2n {vdd} 200.3n 0 240.2n 0 240.3n {vdd} 320.2n {vdd} 320.3n 0 360.2n 0 360.3n {vdd} 440.2n {vdd} 440.3n 0)
-Vcode1 code1 0 pwl(0 0 320.2n 0 320.3n {vdd} 360.2n {vdd} 360.3n 0 440.2n 0 440.3n {vdd} 480.2n {vdd} 480.3n 0 560.2n 0 560.3n {vdd} 600.2n {vdd} 600.3n 0)
-Vcode2 code2 0 pwl(0 0 280.2n 0 280.3n {vdd} 480.2n {vdd} 480.3n 0 560.2n 0 560.3n {vdd} 600.2n {vdd} 600.3n 0)
-Vcode3 code3 0 pwl(0 0 120.2n 0 120.3n {vdd} 280.2n {vdd} 280.3n 0 480.2n 0 480.3n {vdd} 560.2n {vdd} 560.3n 0 600.2n 0 600.3n {vdd})
-Vcode4 code4 0 pwl(0 {vdd} 120.2n {vdd} 120.3n 0 280.2n 0 280.3n {vdd} 480.2n {vdd} 480.3n 0 560.2n 0 560.3n {vdd} 600.2n {vdd} 600.3n 0)
-Vcode5 code5 0 pwl(0 {vdd} 80.2n {vdd} 80.3n 0 120.2n 0 120.3n {vdd} 280.2n {vdd} 280.3n 0 360.2n 0 360.3n {vdd} 400.2n {vdd} 400.3n 0 520.2n 0 520.3n {vdd} 560.2n {vdd} 560.3n 0 600.2n 0 600.3n {vdd})
+* codes, sel and swap
+* They change just after a rising clock edge, one bit every 40 ns. As in TERM_CAL, the DAC
+* that is not selected holds its last code.
+Vgcode0 gcode0 0 pwl(0 0 160.2n 0 160.3n {vdd} 200.2n {vdd} 200.3n 0 240.2n 0 240.3n {vdd} 480.2n {vdd} 480.3n 0)
+Vgcode1 gcode1 0 pwl(0 0)
+Vgcode2 gcode2 0 pwl(0 0)
+Vgcode3 gcode3 0 pwl(0 0 120.2n 0 120.3n {vdd})
+Vgcode4 gcode4 0 pwl(0 {vdd} 120.2n {vdd} 120.3n 0)
+Vgcode5 gcode5 0 pwl(0 {vdd} 80.2n {vdd} 80.3n 0 120.2n 0 120.3n {vdd} 480.2n {vdd} 480.3n 0 520.2n 0 520.3n {vdd})
+Vdcode0 dcode0 0 pwl(0 0 280.2n 0 280.3n {vdd} 320.2n {vdd} 320.3n 0 360.2n 0 360.3n {vdd} 440.2n {vdd} 440.3n 0)
+Vdcode1 dcode1 0 pwl(0 0 320.2n 0 320.3n {vdd} 360.2n {vdd} 360.3n 0 440.2n 0 440.3n {vdd})
+Vdcode2 dcode2 0 pwl(0 0 280.2n 0 280.3n {vdd})
+Vdcode3 dcode3 0 pwl(0 0)
+Vdcode4 dcode4 0 pwl(0 {vdd})
+Vdcode5 dcode5 0 pwl(0 {vdd} 280.2n {vdd} 280.3n 0 360.2n 0 360.3n {vdd} 400.2n {vdd} 400.3n 0)
 Vsel sel 0 pwl(0 0 280.2n 0 280.3n {vdd} 480.2n {vdd} 480.3n 0 560.2n 0 560.3n {vdd} 600.2n {vdd} 600.3n 0)
 Vswap swap 0 pwl(0 0 200.2n 0 200.3n {vdd} 280.2n {vdd} 280.3n 0 400.2n 0 400.3n {vdd} 480.2n {vdd} 480.3n 0 600.2n 0 600.3n {vdd})
 
-* DACs with their offset resistors and the termination gates as load
-* The offset resistors, 3.4 and 34.5 string units, put vlo near VGB + 0.05 (VDD - VGB)
-* for the gate DAC and near 0.35 VDD for the drain DAC, as in zandla.
-Vhig vdd vhig 0
-Vhid vdd vhid 0
-Xdacg code0 code1 code2 code3 code4 code5 outg vhig vlog vdd 0 dac6
-Xdacd code0 code1 code2 code3 code4 code5 outd vhid vlod vdd 0 dac6
-XRoffg vlog vgbs 0 rppd w=9e-6 l=2.3e-6 b=0 m=1
-XRoffd vlod 0 0 rppd w=9e-6 l=26.2e-6 b=0 m=1
+* DACs as in zandla, the termination gates as load
+Vhig vgbs vgbs_feed 0
+XRoffg vgbs_feed vlog 0 rppd w=9e-6 l={dac_gate_offset}
+Xdacg gcode0 gcode1 gcode2 gcode3 gcode4 gcode5 outg 0 vlog vdd 0 dac6n
+Vhid vdd vdd_feed 0
+XRoffd vdd_feed vhid 0 rppd w=9e-6 l={dac_drain_offset}
+Xdacd dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 outd vhid dsink vdd 0 dac6
 Cloadg outg 0 1p
 Cloadd outd 0 1p
 
@@ -39,14 +45,16 @@ Cloadd outd 0 1p
 * Each forces its current (125 uA gate, 250 uA drain) through a resistance set by
 * the code. The gate replica crosses 200 ohm at code 40.3 and the drain replica at
 * code 21.5, so codes 40, 41, 21 and 22 put 0.3 to 0.7 mV across the comparator.
-Bcode kcode 0 V = (v(code0) > {vdd}/2) + 2*(v(code1) > {vdd}/2) + 4*(v(code2) > {vdd}/2)
-+ + 8*(v(code3) > {vdd}/2) + 16*(v(code4) > {vdd}/2) + 32*(v(code5) > {vdd}/2)
+Bgcode kg 0 V = (v(gcode0) > {vdd}/2) + 2*(v(gcode1) > {vdd}/2) + 4*(v(gcode2) > {vdd}/2)
++ + 8*(v(gcode3) > {vdd}/2) + 16*(v(gcode4) > {vdd}/2) + 32*(v(gcode5) > {vdd}/2)
+Bdcode kd 0 V = (v(dcode0) > {vdd}/2) + 2*(v(dcode1) > {vdd}/2) + 4*(v(dcode2) > {vdd}/2)
++ + 8*(v(dcode3) > {vdd}/2) + 16*(v(dcode4) > {vdd}/2) + 32*(v(dcode5) > {vdd}/2)
 Brr rr 0 V=v(vgb)-0.0125
-Brg rg rr I = v(rg, rr)/(200 - 8*(v(kcode) - 40.3))
+Brg rg rr I = v(rg, rr)/(200 - 8*(v(kg) - 40.3))
 Irg 0 rg 125u
 Brefg refg 0 V=v(vgb)+0.0125
 Vrt rt vdd 0.015
-Brd rt rd I = v(rt, rd)/(200 + 2.4*(v(kcode) - 21.5))
+Brd rt rd I = v(rt, rd)/(200 + 2.4*(v(kd) - 21.5))
 Ird rd 0 250u
 Vrefd refd vdd -0.035
 
@@ -59,7 +67,7 @@ Coutn outn 0 5f
 
 .control
 set num_threads=1
-save outg outd vlog vlod inp inn outp outn vgb vdd i(Vhig) i(Vhid)
+save outg outd vlog vhid dsink inp inn outp outn vgb vdd i(Vhig) i(Vhid)
 tran 0.02n 660n 0 0.1n
 
 compose codes values 48 48 16 40 41 40 41 21 22 53 21 22 8 40 22 40
@@ -70,19 +78,21 @@ let dac_worst = 0
 let mux_worst = 0
 let errors = 0
 
-* steady vlo, taken before the first checked bit
+* steady string ends, taken before the first checked bit
 let vlog0 = 1e30
+let vhid0 = 1e30
 let vlod0 = 1e30
 meas tran vlog0 find v(vlog) at=79n
-meas tran vlod0 find v(vlod) at=79n
-let failed = (vlog0 gt 1e29) or (vlod0 gt 1e29)
+meas tran vhid0 find v(vhid) at=79n
+meas tran vlod0 find v(dsink) at=79n
+let failed = (vlog0 gt 1e29) or (vhid0 gt 1e29) or (vlod0 gt 1e29)
 if failed
   let ok = 0
 end
 let vgb0 = v(vgb)[0]
 let vdd0 = v(vdd)[0]
-let lsbg = (vdd0 - vlog0)/64
-let lsbd = (vdd0 - vlod0)/64
+let lsbg = vlog0/64
+let lsbd = (vhid0 - vlod0)/64
 
 let k = 2
 while k < 16
@@ -113,13 +123,13 @@ while k < 16
   end
 
   * DAC error from the ideal tap
-  let eg = abs(ag - vlog0 - code*lsbg)/lsbg
-  let ed = abs(ad - vlod0 - code*lsbd)/lsbd
-  if eg gt dac_worst
-    let dac_worst = eg
+  if sels[k]
+    let error = abs(ad - vlod0 - code*lsbd)/lsbd
+  else
+    let error = abs(ag - vlog0 + code*lsbg)/lsbg
   end
-  if ed gt dac_worst
-    let dac_worst = ed
+  if error gt dac_worst
+    let dac_worst = error
   end
 
   * settled comparator inputs from the replica models

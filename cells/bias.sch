@@ -8,6 +8,7 @@ C {devices/iopin.sym} -480 -420 0 1 {name=p1 lab=iref}
 C {devices/iopin.sym} -480 -390 0 1 {name=p2 lab=vgb}
 C {devices/iopin.sym} -480 -360 0 1 {name=p3 lab=vgr}
 C {devices/iopin.sym} -480 -330 0 1 {name=p4 lab=vgbs}
+C {devices/iopin.sym} -480 -315 0 1 {name=p7 lab=dsink}
 C {devices/iopin.sym} -480 -300 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -480 -270 0 1 {name=p6 lab=vss}
 T {reference: one of a cell's 35 fingers, 1:35} -80 -40 0 0 0.2 0.2 {}
@@ -112,7 +113,7 @@ C {devices/lab_pin.sym} 360 -90 0 1 {name=l29 lab=vgb}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l30 lab=vgb}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 360 -60 0 1 {name=l32 lab=vss}
-T {VGB copy for the gate DAC's string} 560 -560 0 0 0.2 0.2 {}
+T {VGB copy that feeds the gate DAC's string} 560 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -60 0 0 {name=M11
 l=4u
 w=1u
@@ -122,7 +123,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -90 0 1 {name=l33 lab=pair_ref}
-C {devices/lab_pin.sym} 540 -60 0 0 {name=l34 lab=vgb}
+C {devices/lab_pin.sym} 540 -60 0 0 {name=l34 lab=vgbs}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 580 -60 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=M12
@@ -134,7 +135,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l37 lab=pair_copy}
-C {devices/lab_pin.sym} 680 -60 0 0 {name=l38 lab=vgbs}
+C {devices/lab_pin.sym} 680 -60 0 0 {name=l38 lab=vgb}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 720 -60 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -220 0 0 {name=M13
@@ -185,61 +186,60 @@ C {devices/lab_pin.sym} 720 -350 0 1 {name=l53 lab=sense_out}
 C {devices/lab_pin.sym} 680 -380 0 0 {name=l54 lab=sense_ref}
 C {devices/lab_pin.sym} 720 -410 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 720 -380 0 1 {name=l56 lab=vdd}
-T {keeps sense_out near sense_ref,
-so the mirror's drains match} 840 -480 0 0 0.2 0.2 {}
+T {pass: VGBS's current into the string,
+and its copy for the drain DAC's sink} 840 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -380 0 0 {name=M17
-l=4u
-w=32u
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -350 0 1 {name=l57 lab=vgbs}
+C {devices/lab_pin.sym} 820 -380 0 0 {name=l58 lab=sense_out}
+C {devices/lab_pin.sym} 860 -410 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 860 -380 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -220 0 0 {name=M18
+l=2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -250 0 1 {name=l61 lab=mirror_gate}
+C {devices/lab_pin.sym} 820 -220 0 0 {name=l62 lab=mirror_gate}
+C {devices/lab_pin.sym} 860 -190 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 860 -220 0 1 {name=l64 lab=vss}
+T {drain DAC's sink, three times the gate string's current,
+the string's share and the follower's} 980 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=M5
+l=2u
+w=120u
+ng=24
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -90 0 1 {name=l65 lab=dsink}
+C {devices/lab_pin.sym} 960 -60 0 0 {name=l66 lab=mirror_gate}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1000 -60 0 1 {name=l68 lab=vss}
+T {pass copy, a quarter} 1120 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -60 0 0 {name=M6
+l=0.5u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -350 0 1 {name=l57 lab=sink_gate}
-C {devices/lab_pin.sym} 820 -380 0 0 {name=l58 lab=sense_out}
-C {devices/lab_pin.sym} 860 -410 0 1 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 860 -380 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -220 0 0 {name=M18
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 -250 0 1 {name=l61 lab=sink_gate}
-C {devices/lab_pin.sym} 820 -220 0 0 {name=l62 lab=sink_gate}
-C {devices/lab_pin.sym} 860 -190 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 860 -220 0 1 {name=l64 lab=vss}
-T {DAC current above the diode} 980 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=M5
-l=0.13u
-w=100u
-ng=40
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 -90 0 1 {name=l65 lab=vgbs}
-C {devices/lab_pin.sym} 960 -60 0 0 {name=l66 lab=sink_gate}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 1000 -60 0 1 {name=l68 lab=vss}
-T {diode: low impedance at
-the DAC's code steps} 1120 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -60 0 0 {name=M6
-l=0.13u
-w=30u
-ng=12
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 -90 0 1 {name=l69 lab=vgbs}
-C {devices/lab_pin.sym} 1100 -60 0 0 {name=l70 lab=vgbs}
-C {devices/lab_pin.sym} 1140 -30 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1140 -60 0 1 {name=l72 lab=vss}
-T {slow, so a code step's kick at
-VGBS does not move the DAC} 700 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1140 -90 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 1100 -60 0 0 {name=l70 lab=sense_out}
+C {devices/lab_pin.sym} 1140 -30 0 1 {name=l71 lab=mirror_gate}
+C {devices/lab_pin.sym} 1140 -60 0 1 {name=l72 lab=vdd}
+T {dominant pole of the VGBS loop} 700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -80 0 0 {name=C1
 model=cap_cmim
 w=50e-6
@@ -324,3 +324,58 @@ C {devices/lab_pin.sym} 1600 -30 0 1 {name=l95 lab=sense_out}
 C {devices/lab_pin.sym} 1560 -60 0 0 {name=l96 lab=start_gate}
 C {devices/lab_pin.sym} 1600 -90 0 1 {name=l97 lab=sense_ref}
 C {devices/lab_pin.sym} 1600 -60 0 1 {name=l98 lab=vdd}
+T {drain DAC's string end: a follower one Vgs under g_ref,
+which sits a mirrored current's drop under VDD} 1760 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -60 0 0 {name=M26
+l=2u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -90 0 1 {name=l101 lab=g_ref}
+C {devices/lab_pin.sym} 1780 -30 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1740 -60 0 0 {name=l103 lab=mirror_gate}
+C {devices/lab_pin.sym} 1780 -60 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/rppd.sym} 1900 -380 0 0 {name=R1
+w=2e-6
+l=53e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1900 -410 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 1900 -350 0 0 {name=l106 lab=g_ref}
+C {sg13g2_pr/cap_cmim.sym} 2040 -380 0 0 {name=C2
+model=cap_cmim
+w=58e-6
+l=58e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -410 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 2040 -350 0 0 {name=l108 lab=g_ref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=M27
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -250 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1920 -190 0 1 {name=l110 lab=dsink}
+C {devices/lab_pin.sym} 1880 -220 0 0 {name=l111 lab=g_ref}
+C {devices/lab_pin.sym} 1920 -220 0 1 {name=l112 lab=vss}
+T {VGBS decoupling: a gate code step's charge
+moves the string's top by under 0.1 LSB} 2180 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2180 -380 0 0 {name=C3
+model=cap_cmim
+w=163e-6
+l=163e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -410 0 0 {name=l120 lab=vgbs}
+C {devices/lab_pin.sym} 2180 -350 0 0 {name=l121 lab=vss}

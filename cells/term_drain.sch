@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {16 units: rppd 927 ohm (58 ohm in all, 52 ohm at res_bcs and -40 C)} -420 -300 0 0 0.2 0.2 {}
+T {16 units: rppd 992 ohm (62 ohm in all, 56 ohm at res_bcs and -40 C), so code 63 sits 6% over 50 ohm} -420 -300 0 0 0.2 0.2 {}
 T {triode PMOS units, body at VDD; 16 x 7.5 um at L = 0.3 um, two fingers each,
 reach 4 mS at ss_hot with 12 codes to spare at the fully-on end} -420 -270 0 0 0.2 0.2 {}
 T {replica: 4 more units of each, 200 ohm, drawn between the units it copies} 160 -300 0 0 0.2 0.2 {}
@@ -16,7 +16,7 @@ C {devices/iopin.sym} -480 -360 0 1 {name=p5 lab=rd}
 C {devices/iopin.sym} -480 -330 0 1 {name=p6 lab=vss}
 C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=R1[15:0]
 w=2e-6
-l=6.9e-6
+l=7.4e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -160 -70 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -160 -100 0 1 {name=l6 lab=vdd}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=R2[3:0]
 w=2e-6
-l=6.9e-6
+l=7.4e-6
 model=rppd
 body=vss
 spiceprefix=X

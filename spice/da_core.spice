@@ -23,6 +23,6 @@ Cd d vss {cell_drain_load}
 X1 g1 d1 vcas vss gain_cell
 X2 g2 d2 vcas vss gain_cell
 X3 g3 d3 vcas vss gain_cell
-Xg gend vgb ctlg rg rr vgb vdd vss term_gate
+Xg gend vgb ctlg rg rr vss term_gate
 Xd dend vdd ctld rt rd vss term_drain
 .ends da_core

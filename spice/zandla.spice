@@ -5,27 +5,32 @@
 
 
 * Amplifier: lines, choke, drawn core, bias and decoupling, with the trim DAC outputs as pins
-.subckt zandla_amp rfin rfout vdd vss vcas iref vgb vgbs ctlg ctld rg rr rt rd
+.subckt zandla_amp rfin rfout vdd vss vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd
 Xgl rfin g1 g2 g3 gend gate_line
 Xdl dend d1 d2 d3 rfout vss drain_line
 Xch vdd dend choke
 Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd vss da_core
-Xbias iref vgb vgb vgbs vdd vss bias
+Xbias iref vgb vgb vgbs dsink vdd vss bias
 Xdec vgb vdd vss decap
 .ends zandla_amp
 
-* Trim DACs
+* DAC string offsets, 96 and 72 string units
+.param dac_gate_offset = 107.9e-6
+.param dac_drain_offset = 55.2e-6
+
+* Trim DACs. Both spans follow VGB and neither follows VDD, so the trimmed terminations hold
+* when the supply moves: TERM_G's PMOS sees VGB less a fraction of VGBS, and TERM_D's sees the
+* drop of VGBS's current copy across its string.
 .subckt trim_dacs code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
-+ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctlg ctld vgbs vdd vss
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctlg ctld vgbs dsink vdd vss
 
-* gate DAC: string from VGB + 0.05 (VDD - VGB) up to VDD; the offset is 3.4 string units
-* and returns into the bias block's VGB copy
-Xdacg code_g0 code_g1 code_g2 code_g3 code_g4 code_g5 ctlg vdd dacg_lo vdd vss dac6
-XRg dacg_lo vgbs vss rppd w=9e-6 l=2.3e-6
+* gate DAC: 96 string units from VGBS to code 0, 64 more to ground
+XRg vgbs dacg_top vss rppd w=9e-6 l={dac_gate_offset}
+Xdacg code_g0 code_g1 code_g2 code_g3 code_g4 code_g5 ctlg vss dacg_top vdd vss dac6n
 
-* drain DAC: string from 0.35 VDD up to VDD, offset 34.5 string units
-Xdacd code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctld vdd dacd_lo vdd vss dac6
-XRd dacd_lo vss vss rppd w=9e-6 l=26.2e-6
+* drain DAC: 72 string units from VDD to code 63, 64 more down to the sink
+XRd vdd dacd_hi vss rppd w=9e-6 l={dac_drain_offset}
+Xdacd code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctld dacd_hi dsink vdd vss dac6
 .ends trim_dacs
 
 * Analog part, with the trim codes as pins
@@ -33,9 +38,9 @@ XRd dacd_lo vss vss rppd w=9e-6 l=26.2e-6
 + clk cmp_en sel swap cmp
 + code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
 + code_d0 code_d1 code_d2 code_d3 code_d4 code_d5
-Xamp rfin rfout vdd vss vcas iref vgb vgbs ctlg ctld rg rr rt rd zandla_amp
+Xamp rfin rfout vdd vss vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd zandla_amp
 Xdacs code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
-+ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctlg ctld vgbs vdd vss trim_dacs
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctlg ctld vgbs dsink vdd vss trim_dacs
 
 * comparator path
 Xmux rg refg rd refd sel swap cmp_p cmp_n vdd vss cal_mux

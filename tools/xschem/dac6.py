@@ -1,9 +1,10 @@
-"""Writes cells/dac6.sch."""
+"""Writes cells/dac6.sch, the drain DAC, or with --low cells/dac6n.sch, the gate DAC."""
 
 import sys
 
 from sch import Sheet
 
+low = '--low' in sys.argv[2:]
 s = Sheet(2.5)
 s.ports(['code0', 'code1', 'code2', 'code3', 'code4', 'code5', 'out', 'vhi', 'vlo', 'vdd', 'vss'], -900, -1300)
 
@@ -14,30 +15,38 @@ def bits(n, count, true, comp):
     return '%d*(%s)' % (repeat, pattern) if repeat > 1 else pattern
 
 # string
-s.rppd('R[63:0]', -600, -1100, 'vhi,t[63:1]', 't[63:1],vlo', '9e-6', '0.5e-6', 'vss')
-s.text('string unit 22 ohm, 9u x 0.5u\nthe drain DAC tap sees up to 28 units,\nwhich sets the settling into 2 pF', -560, -1160)
+if low:
+    s.rppd('R[63:0]', -600, -1100, 'vhi,t[63:1]', 't[63:1],vlo', '9e-6', '0.86e-6', 'vss')
+    s.text('string unit 32.5 ohm, 9u x 0.86u\nvlo is the high end, fed from VGBS,\nand vhi is ground', -560, -1160)
+else:
+    s.rppd('R[63:0]', -600, -1100, 'vhi,t[63:1]', 't[63:1],vlo', '9e-6', '0.5e-6', 'vss')
+    s.text('string unit 22 ohm, 9u x 0.5u\nfed by a current sink at vlo, so a tap\nsees up to 136 units into 2 pF', -560, -1160)
 
 # tap switches, 16 taps per group
 groups = [('3', 't[63:48]'), ('2', 't[47:32]'), ('1', 't[31:16]'), ('0', 't[15:1],vlo')]
 for i, (g, taps) in enumerate(groups):
     x = -250 + 260 * i
-    if g in '01':
-        s.nmos('MTN%s[15:0]' % g, x, -1100, taps, 's[15:0]', 'g[%s]' % g, 'vlo', '32u', '0.3u', 8)
-        s.pmos('MTP%s[15:0]' % g, x, -960, 'g[%s]' % g, 'sn[15:0]', taps, 'vdd', '40u', '0.3u', 10)
+    if low:
+        s.nmos('MTN%s[15:0]' % g, x, -1100, taps, 's[15:0]', 'g[%s]' % g, 'vss', '8u', '0.3u', 2)
     else:
-        s.pmos('MTP%s[15:0]' % g, x, -960, 'g[%s]' % g, 'sn[15:0]', taps, 'vdd', '30u', '0.3u', 10)
-s.text('tap switches, L = 0.3u has the lowest\nresistance per area at mid-rail (ss_cold)\nNMOS only below tap 32, where it helps,\nwider there for the weak mid-rail taps', -250, -1260)
+        s.nmos('MTN%s[15:0]' % g, x, -1100, taps, 's[15:0]', 'g[%s]' % g, 'vss', '32u', '0.3u', 8)
+        s.pmos('MTP%s[15:0]' % g, x, -960, 'g[%s]' % g, 'sn[15:0]', taps, 'vdd', '40u', '0.3u', 10)
+if low:
+    s.text('tap switches, NMOS alone, since every\ntap lies under 0.3 V', -250, -1260)
+else:
+    s.text('tap switches, L = 0.3u has the lowest\nresistance per area at mid-rail (ss_cold),\nwhere every tap lies', -250, -1260)
 
 # group switches
-s.nmos('MGN[1:0]', 900, -1100, 'g[1:0]', 'h[1:0]', 'out', 'vlo', '50u', '0.3u', 10)
-s.pmos('MGP[3:0]', 900, -960, 'out', 'hn[3:0]', 'g[3:0]', 'vdd', '50u', '0.3u', 10)
-s.text('group switches, 50u is the optimum\nbetween resistance and the charge\nand capacitance they put on out', 940, -1220)
+if low:
+    s.nmos('MGN[3:0]', 900, -1100, 'g[3:0]', 'h[3:0]', 'out', 'vss', '16u', '0.3u', 4)
+else:
+    s.nmos('MGN[3:0]', 900, -1100, 'g[3:0]', 'h[3:0]', 'out', 'vss', '50u', '0.3u', 10)
+    s.pmos('MGP[3:0]', 900, -960, 'out', 'hn[3:0]', 'g[3:0]', 'vdd', '50u', '0.3u', 10)
+    s.text('group switches, 50u is the optimum\nbetween resistance and the charge\nand capacitance they put on out', 940, -1220)
 
-s.isolbox('D1', 1200, -1050, 'vlo', 'vdd', 'vss', '40u', '40u')
-s.text('isolated p-well on vlo\nfor the switch NMOS', 1230, -1120)
 
-s.cmim('C1', 1400, -1050, 'out', 'vss', '25.8e-6', '25.8e-6')
-s.text('out decoupling, 1 pF', 1430, -1100)
+s.cmim('C1', 1400, -1050, 'out', 'vss', '12.9e-6', '12.9e-6')
+s.text('out decoupling, 0.25 pF, small so that a code\nstep moves little charge through the string', 1430, -1100)
 
 # code inverters
 codes = 'code5,code4,code3,code2,code1,code0'
