@@ -14,6 +14,7 @@ from .figures import (
     stability,
     value_at,
 )
+from .gain_control import nodeset_lines, rises, s21_from_noise_db, vcas_for_step
 from .linearity import available_dbm, power_dbm, taylor_terms, tone_amplitudes, two_tone_intercept
 from .model_fit import (
     cell_parameters,
@@ -46,6 +47,7 @@ __all__ = [
     "least_mu",
     "match_low_edge",
     "mu_factors",
+    "nodeset_lines",
     "noise_figure_db",
     "noise_gamma",
     "noise_shares",
@@ -59,6 +61,8 @@ __all__ = [
     "read_table",
     "read_wrdata",
     "ripple",
+    "rises",
+    "s21_from_noise_db",
     "s_network",
     "sar_code",
     "shunt_parameters",
@@ -67,5 +71,6 @@ __all__ = [
     "tone_amplitudes",
     "two_tone_intercept",
     "value_at",
+    "vcas_for_step",
     "y_matrix",
 ]
