@@ -23,7 +23,6 @@ from zandla_rf import (
     read_forward,
     read_raw_table,
     read_s_network,
-    read_table,
     ripple,
     value_at,
 )
@@ -108,20 +107,6 @@ def held_levels(codes):
     return levels
 
 
-def vcas_steps(vdd):
-    """Cascode gate voltages for the gain control curve, from 0.5 V up to the supply."""
-    steps = list(np.arange(0.5, vdd - 0.05, 0.1)) + [vdd]
-    return [round(float(step), 4) for step in steps]
-
-
-def sweep_vcas(vdd):
-    lines = ["* gain control: S21 at 2 GHz against the cascode gate"]
-    for index, vcas in enumerate(vcas_steps(vdd)):
-        lines += [f"alter Vcas dc = {vcas}", "ac lin 1 2g 2g", f"wrdata vcas{index}.txt v(p2)"]
-    lines.append(f"alter Vcas dc = {vdd}")
-    return "\n".join(lines)
-
-
 def held_circuit(env, levels, reset_level):
     """The whole IP with the logic's outputs held, both ports driven from 50 ohm."""
     return f"""{header(env)}
@@ -153,7 +138,6 @@ wrdata reset_port1.txt v(p1) v(p2)
 
 
 def ac_deck(env, levels, corner):
-    vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     return f"""* zandla rf bench: S-parameters and noise at the trimmed codes
 * the source resistor sits at the circuit's temperature, which the noise figure takes in
@@ -183,21 +167,20 @@ let rterm_d = 1/real(yd)
 meas ac rterm_g_100m find rterm_g at=100meg
 meas ac rterm_d_100m find rterm_d at=100meg
 
-{reverse_and_noise(vdd) if corner else "* mismatch samples: no row of theirs needs port 2, noise or curves"}
+{reverse_and_noise() if corner else "* mismatch samples: no row of theirs needs port 2, noise or curves"}
 .endc
 .end
 """, temp
 
 
-def reverse_and_noise(vdd):
-    return f"""alter Vs1 acmag = 0
+def reverse_and_noise():
+    return """alter Vs1 acmag = 0
 alter Vs2 acmag = 1
 ac dec 40 1meg 20g
 wrdata port2.txt v(p1) v(p2)
 
 alter Vs2 acmag = 0
 alter Vs1 acmag = 1
-{sweep_vcas(vdd)}
 noise v(p2) Vs1 lin 60 0.1g 6g 1
 setplot previous
 set filetype=ascii
@@ -232,16 +215,7 @@ def two_port(folder, temp):
 
 
 def datasheet_curves(env, folder, frequency):
-    """Gain against the cascode gate, and S-parameters at the codes that reset leaves."""
-    vdd = float(env["SIGNOFF_VDD"])
-    vcas_rows = []
-    for index, vcas in enumerate(vcas_steps(vdd)):
-        names, table = read_table(folder / f"vcas{index}.txt")
-        if names != ["frequency", "v(p2)", "v(p2)"] or table.shape != (1, 3):
-            sys.exit(f"rf: vcas{index}.txt holds {names} {table.shape}, not one complex v(p2)")
-        vcas_rows.append((vcas, 20 * np.log10(2 * abs(complex(table[0, 1], table[0, 2])))))
-    np.savetxt(folder / "gain_vcas.txt", vcas_rows, fmt="%.5g", header="vcas_v s21_2g_db")
-
+    """S-parameters at the codes that reset leaves."""
     ngspice(BENCH, reset_deck(env, held_levels(RESET_CODES)), folder, "reset")
     reset_frequency, reset_s11, reset_s21 = read_forward(folder / "reset_port1.txt")
     if not np.allclose(reset_frequency, frequency):
@@ -249,7 +223,6 @@ def datasheet_curves(env, folder, frequency):
     reset_s21_db = 20 * np.log10(np.abs(reset_s21))
     reset_s11_db = 20 * np.log10(np.abs(reset_s11))
     return {
-        "s21_2g_vcas_top_db": vcas_rows[-1][1],
         "reset_ripple_db": ripple(frequency, reset_s21_db, PASSBAND),
         "reset_s21_2g_db": value_at(frequency, reset_s21_db, 2e9),
         "reset_s11_max_db": largest(frequency, reset_s11_db, PASSBAND),
