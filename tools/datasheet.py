@@ -1,19 +1,22 @@
 """Electrical table and curves of doc/datasheet.md, from a finished `make signoff`.
 
-Reads each corner's bench logs under build/signoff/zandla/spec (rf, startup, bias, bound, model),
+Reads each corner's bench logs under build/signoff/zandla/spec (rf, startup, bias, bound, model, gain),
 the areas in build/signoff/zandla_core/report.json and the IIP3 record of `make iip3-record`,
-rewrites the lines between the two datasheet markers in doc/datasheet.md, and draws
-doc/s_parameters.png, doc/noise_figure.png and doc/gain_control.png. The run is named on
+rewrites the electrical and the gain control sections of doc/datasheet.md between their markers, and
+draws doc/s_parameters.png, doc/noise_figure.png and doc/gain_control.png. The run is named on
 the command line, since the logs do not know which commit they came from.
 
     build/venv/bin/python tools/datasheet.py "make signoff on commit abc1234, 2026-12-23" [SIGNOFF_DIR]
+    build/venv/bin/python tools/datasheet.py --gain "RUN" SPEC_DIR
 
-SIGNOFF_DIR defaults to build/signoff.
+SIGNOFF_DIR defaults to build/signoff. With --gain only the gain control section and its curves are
+rewritten, from SPEC_DIR/gain/CORNER of a `signoff sim` run of the gain bench at each corner.
 """
 
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -28,6 +31,9 @@ from zandla_rf import noise_figure_db, read_forward, read_raw_table, read_s_netw
 
 BEGIN = "<!-- electrical: written by tools/datasheet.py -->"
 END = "<!-- end of electrical -->"
+GAIN_BEGIN = "<!-- gain control: written by tools/datasheet.py -->"
+GAIN_END = "<!-- end of gain control -->"
+CONFIG = ROOT / "signoff/zandla.toml"
 DATASHEET = ROOT / "doc/datasheet.md"
 RECORD = ROOT / "build/model/iip3_record.txt"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -220,28 +226,157 @@ def noise_plot(spec_dir, png):
     finish(figure, axis, "frequency (GHz)", "noise figure (dB)", png)
 
 
+# figure, the gain bench's printed name, unit, digits; all at the 6-dB point unless named
+GAIN_ROWS = [
+    ("VCAS at the 6-dB point", "vcas_step_v", "V", 3),
+    ("S21 at 2 GHz, VCAS at VDD", "s21_2g_top_db", "dB", 2),
+    ("S21 at 2 GHz", "s21_2g_db", "dB", 2),
+    ("gain ripple 0.1 to 6 GHz", "ripple_db", "dB", 2),
+    ("S11, worst 0.1 to 6 GHz", "s11_max_db", "dB", 1),
+    ("S22, worst 0.1 to 6 GHz", "s22_max_db", "dB", 1),
+    ("3-dB bandwidth", "bw3db_ghz", "GHz", 2),
+    ("noise figure at 3 GHz, VCAS at VDD", "nf_3g_top_db", "dB", 2),
+    ("noise figure at 3 GHz", "nf_3g_db", "dB", 2),
+    ("largest change of S21 at 2 GHz between sweep points, VDD down", "largest_rise_db", "dB", 2),
+    ("TERM_G against 50 ohm, codes searched at VDD", "held_term_g_err_pct", "%", 2),
+    ("TERM_D against 50 ohm, codes searched at VDD", "held_term_d_err_pct", "%", 2),
+    ("TERM_G against 50 ohm, codes searched at the 6-dB point", "term_g_err_pct", "%", 2),
+    ("TERM_D against 50 ohm, codes searched at the 6-dB point", "term_d_err_pct", "%", 2),
+]
+# the rows whose limits decide where match and flatness hold
+HOLD_ROWS = {"ripple_db": "gain_step_ripple", "s11_max_db": "gain_step_input_match",
+             "s22_max_db": "gain_step_output_match"}
+
+
+def row_limits():
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text()).get("spec", [])}
+    limits = {}
+    for figure, name in HOLD_ROWS.items():
+        if name not in rows or "max" not in rows[name]:
+            fail(f"{CONFIG.relative_to(ROOT)} has no row {name} with a max")
+        limits[figure] = rows[name]["max"]
+    return limits
+
+
+def gain_sweep(spec_dir, corner):
+    path = spec_dir / "gain" / corner / "gain_vcas.txt"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != 3 or rows.shape[0] < 4:
+        fail(f"{path} holds {rows.shape}, not VCAS, S21 and NF at four points or more")
+    return rows[np.argsort(rows[:, 0])]
+
+
+def law_db(rows, high, low):
+    """S21's fall at 2 GHz from VCAS = high to low, from the sweep's own points."""
+    points = {round(vcas, 4): s21 for vcas, s21, _ in rows}
+    if high not in points or low not in points:
+        fail(f"the gain sweep has no points at {high} and {low} V")
+    return points[high] - points[low]
+
+
+def slope_at_step(rows, step):
+    """S21's fall per 50 mV between the two sweep points on either side of the 6-dB point."""
+    sweep = rows[np.abs(rows[:, 0] - step) > 1e-6]
+    above, below = sweep[sweep[:, 0] > step], sweep[sweep[:, 0] < step]
+    if not len(above) or not len(below):
+        fail(f"the gain sweep does not straddle its 6-dB point at {step:.4f} V")
+    high, low = above[np.argmin(above[:, 0])], below[np.argmax(below[:, 0])]
+    return (high[1] - low[1]) / (high[0] - low[0]) * 0.05
+
+
+def gain_lines(spec_dir, run):
+    figures = {corner: bench_figures(spec_dir, "gain", corner) for corner in CORNERS}
+    out = [f"From {run}, at the searched codes unless a row says otherwise, on the extracted core as the "
+           "electrical table above.", "",
+           "| figure | " + " | ".join(CORNERS) + " | unit |", "|---|" + "---|" * len(CORNERS) + "---|"]
+    for what, name, unit, digits in GAIN_ROWS:
+        cells = []
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                fail(f"bench gain at {corner} printed no {name}")
+            cells.append(f"{figures[corner][name]:.{digits}f}")
+        out.append(f"| {what} | " + " | ".join(cells) + f" | {unit} |")
+    codes = [f"{int(figures[c]['code_g'])} and {int(figures[c]['code_d'])}" for c in CORNERS]
+    trimmed = [f"{int(figures[c]['trim_code_g'])} and {int(figures[c]['trim_code_d'])}" for c in CORNERS]
+    out.append("| gate and drain codes searched at VDD | " + " | ".join(codes) + " | |")
+    out.append("| gate and drain codes searched at the 6-dB point | " + " | ".join(trimmed) + " | |")
+
+    steps = {corner: figures[corner]["vcas_step_v"] for corner in CORNERS}
+    sweeps = {corner: gain_sweep(spec_dir, corner) for corner in CORNERS}
+    gentle = [law_db(sweeps[corner], 0.8, 0.7) / 2 for corner in CORNERS]
+    steep = [law_db(sweeps[corner], 0.6, 0.55) for corner in CORNERS]
+    local = [slope_at_step(sweeps[corner], steps[corner]) for corner in CORNERS]
+    out += ["", f"Over the four corners S21 at 2 GHz falls {min(gentle):.2f} to {max(gentle):.2f} dB per 50 mV of "
+            f"VCAS between 0.8 and 0.7 V, {min(steep):.2f} to {max(steep):.2f} dB between 0.6 and 0.55 V, and "
+            f"{min(local):.2f} to {max(local):.2f} dB per 50 mV between the sweep points around the 6-dB point. "
+            f"The 6-dB point lies between {min(steps.values()):.3f} V ({min(steps, key=steps.get)}) and "
+            f"{max(steps.values()):.3f} V ({max(steps, key=steps.get)}), "
+            f"{1000 * (max(steps.values()) - min(steps.values())):.0f} mV apart."]
+
+    limits = row_limits()
+    words = {"ripple_db": "ripple", "s11_max_db": "S11", "s22_max_db": "S22"}
+    missed = [f"{words[name]} {figures[corner][name]:.2f} dB at {corner}" for corner in CORNERS
+              for name, limit in limits.items() if figures[corner][name] > limit]
+    if missed:
+        out += ["", "At the 6-dB point match or flatness miss their limits: " + ", ".join(missed) + "."]
+    else:
+        out += ["", f"At the 6-dB point S11 stays at or below {limits['s11_max_db']:g} dB, S22 at or below "
+                f"{limits['s22_max_db']:g} dB and the ripple at or below {limits['ripple_db']:g} dB at every corner, so match and flatness hold from VDD down to "
+                + ", ".join(f"{steps[corner]:.3f} V at {corner}" for corner in CORNERS)
+                + ". They are judged at those two ends only; between them the sweep gives S21 and the noise "
+                "figure."]
+    return out
+
+
 def gain_control_plot(spec_dir, png):
-    figure, axis = plt.subplots(figsize=(4.5, 2.8))
+    figure, (law, noise) = plt.subplots(1, 2, figsize=(8, 2.8))
     for corner in CORNERS:
-        rows = np.loadtxt(spec_dir / "rf" / corner / "gain_vcas.txt", ndmin=2)
-        axis.plot(rows[:, 0], rows[:, 1], "o-", markersize=3, label=corner)
-    finish(figure, axis, "VCAS (V)", "S21 at 2 GHz (dB)", png)
+        rows = gain_sweep(spec_dir, corner)
+        step = bench_figures(spec_dir, "gain", corner)["vcas_step_v"]
+        at_step = rows[np.argmin(np.abs(rows[:, 0] - step))]
+        line, = law.plot(rows[:, 0], rows[:, 1], "o-", markersize=3, label=corner)
+        law.plot(at_step[0], at_step[1], "s", color=line.get_color(), markersize=6, fillstyle="none")
+        noise.plot(rows[:, 1], rows[:, 2], "o-", markersize=3, label=corner)
+    law.set_title("squares at the 6-dB point", fontsize=8)
+    # the sweep's last points lie 20 to 30 dB down at the slow corners and would flatten the useful range
+    law.set_ylim(-12, 12)
+    noise.set_xlim(-12, 12)
+    noise.set_ylim(2, 14)
+    law.set_xlabel("VCAS (V)")
+    law.set_ylabel("S21 at 2 GHz (dB)")
+    law.grid(alpha=0.3)
+    law.legend(fontsize=7)
+    finish(figure, noise, "S21 at 2 GHz (dB)", "noise figure at 3 GHz (dB)", png)
+
+
+def rewrite(begin, end, lines):
+    text = DATASHEET.read_text().splitlines()
+    if begin not in text or end not in text:
+        fail(f"doc/datasheet.md has no markers {begin} and {end}")
+    start, stop = text.index(begin), text.index(end)
+    DATASHEET.write_text("\n".join(text[:start + 1] + lines + text[stop:]) + "\n")
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        sys.exit(__doc__)
-    signoff_dir = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build/signoff"
-    spec_dir = signoff_dir / "zandla" / "spec"
-    run = sys.argv[1]
-    out = (electrical(spec_dir, run) + trim_code_lines(spec_dir) + power_lines(spec_dir) + record_lines()
-           + area_lines(signoff_dir / "zandla_core", run))
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--gain"]:
+        if len(arguments) != 3:
+            sys.exit(__doc__)
+        spec_dir = Path(arguments[2])
+        rewrite(GAIN_BEGIN, GAIN_END, gain_lines(spec_dir, arguments[1]))
+        gain_control_plot(spec_dir, ROOT / "doc/gain_control.png")
+        return
 
-    text = DATASHEET.read_text().splitlines()
-    if BEGIN not in text or END not in text:
-        fail("doc/datasheet.md has no electrical markers")
-    start, stop = text.index(BEGIN), text.index(END)
-    DATASHEET.write_text("\n".join(text[:start + 1] + out + text[stop:]) + "\n")
+    if len(arguments) not in (1, 2):
+        sys.exit(__doc__)
+    signoff_dir = Path(arguments[1]) if len(arguments) == 2 else ROOT / "build/signoff"
+    spec_dir = signoff_dir / "zandla" / "spec"
+    run = arguments[0]
+    rewrite(BEGIN, END, electrical(spec_dir, run) + trim_code_lines(spec_dir) + power_lines(spec_dir)
+            + record_lines() + area_lines(signoff_dir / "zandla_core", run))
+    rewrite(GAIN_BEGIN, GAIN_END, gain_lines(spec_dir, run))
 
     s_parameter_plot(spec_dir, ROOT / "doc/s_parameters.png")
     noise_plot(spec_dir, ROOT / "doc/noise_figure.png")

@@ -151,6 +151,7 @@ Outside CI:
     make rc-da-cell     # the gain cell with its wiring resistance extracted: its input, and the whole IP's S-parameters at tt
     make flow           # TERM_CAL through the OpenROAD flow on its own; make flow-picture draws it
     build/venv/bin/python tools/datasheet.py "RUN"   # doc/datasheet.md's table and curves, after make signoff
+    build/venv/bin/python tools/datasheet.py --gain "RUN" SPEC_DIR   # its gain control section alone, from the gain bench's runs
     build/venv/bin/python tools/gate_load.py          # the gate capacitance that the cell's extraction leaves out, from one finger
     $PYTHON_EXE tools/layout_density.py               # each drawn leaf's metal density, for the datasheet's fill note
 
@@ -164,8 +165,8 @@ Outside CI:
 | rtl, tb | TERM_CAL in SystemVerilog, its d_cosim wrapper, its Icarus test and its cocotb bench (tb/cocotb) |
 | flow | TERM_CAL's OpenROAD flow configuration, constraints, timing script and sign-off bench script |
 | model | the behavioural model in Verilog-A, its wiring, and the IIP3 record's configuration |
-| benches | rf, search, bound, model, logic and the IIP3 record (command benches), startup, bias, trim, cell_gm and term_span (decks) |
-| python/zandla_rf | S-parameters, K, bandwidth, ripple, noise figure, the trim search, two-tone intercepts and the model's fit from ngspice output |
+| benches | rf, search, bound, gain, model, logic and the IIP3 record (command benches), startup, bias, trim, cell_gm and term_span (decks) |
+| python/zandla_rf | S-parameters, K, bandwidth, ripple, noise figure, the trim search, the gain control's law, two-tone intercepts and the model's fit from ngspice output |
 | tests | pytest suite; inputs written here are in tests/cases, planted faults in tests/faults |
 | crossings | configurations of the crossings that `make crossings` runs |
 | doc | datasheet, design review, design failures, crossings, behavioural model, curves and layout pictures |

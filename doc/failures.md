@@ -144,3 +144,7 @@ Fix: the rc run's gate wiring estimate is 1 mohm. The rc run then gives 9.42 dB 
 ## Cell transconductance at fast and hot
 At the crossings of fast devices with 85 C one extracted gain cell gives 37.77 to 37.78 mS at 3.5 mA, under the cell_gm row's 38 mS (make crossings on commit c463a59); at the signed-off corners the least is 38.41 mS at ss_hot.
 No fix yet: the row is the project's own. The whole IP at ff, 85 C and 1.08 V meets every bound row at the searched codes (`signoff sim crossings/zandla_crossings.toml bound --corner ff_hot_low` on commit ddaa9ca: S21 at 2 GHz 8.71 dB, bandwidth 9.77 GHz and ripple 0.46 dB at the upper bound; ripple 0.69 dB and S11 -13.7 dB at the lower bound).
+
+## Operating point at every VCAS step
+rf drew the gain control curve by altering VCAS and running a one-point .ac at each of eight steps. Every .ac finds its operating point afresh, and on the extracted core Sparse found it only by gmin stepping, about 1000 iterations and 15 to 20 CPU s a step at tt, so the curve cost rf about two CPU minutes a corner. KLU with nodesets was no cure: it has no matrix element for some of the nodes and lost the operating point.
+Fix: the gain bench takes one operating point at VDD with the cells off the RF model (9 CPU s at tt, every node within 1e-8 V of the point on the RF model) and gives its node voltages to every later deck as nodesets. Each step then converges in 7 to 16 iterations, about 2 CPU s with the matrix reordering that every analysis repeats, and rf no longer sweeps VCAS.
