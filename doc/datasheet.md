@@ -40,7 +40,7 @@ Both RF ports carry DC, so each needs a coupling capacitor: 1 nF or more at RFIN
 
 The references set the trimmed terminations directly. RR and RT carry the replica currents, so they must come from stiff sources, and every 1 mV of error at RR, RT, REFG or REFD moves TERM_G by about 4% or TERM_D by about 2%. The replica currents scale the terminations in proportion, so 1% of error in the 127 uA or the 250 uA moves its termination by 1%. The drain references sit 10 mV below VDD for the drop of the cells' current (10.2 mA through the choke at tt) in the choke's 1 ohm. A choke of another resistance needs RT and REFD moved by its drop.
 
-The clock must run while the trim does, about 3.6 us from reset. It can stop once DONE is high. VCAS lowers the gain as it falls below VDD (see the gain control curve). The benches trim with VCAS at VDD, and a trim at a lower VCAS has not been simulated.
+The clock must run while the trim does, about 3.6 us from reset. It can stop once DONE is high. VCAS lowers the gain as it falls below VDD (Gain control, below). The trim from reset is simulated with VCAS at VDD, and the searches by operating points also with VCAS at the 6-dB point.
 
 ## Electrical characteristics
 
@@ -117,6 +117,43 @@ The IIP3 is set mostly by second-order interaction. TERM_G's triode units put di
 
 Touchstone files of the trimmed IP at each corner (the DC blocks of 1 nF at RFIN and 68 pF at RFOUT included) are left by `make signoff` in build/signoff/zandla/spec/rf/CORNER/zandla_CORNER.s2p.
 
+## Gain control
+
+VCAS is the gate of the three cells' cascodes. As it falls it pulls each cell's node A down, and once the input device leaves saturation its transconductance falls with its drain voltage. The gain therefore changes little near VDD and falls steeply below about 0.6 V, where each 10 mV of VCAS moves S21 by half a decibel or more, so VCAS needs a quiet source there.
+
+The mode that is signed off is a 6 dB step. The gain bench (benches/gain.py) holds the codes that a search by operating points finds with VCAS at VDD, as the bound bench does, and sweeps VCAS over VDD, 0.95, 0.8, 0.7, 0.65, 0.6, 0.55, 0.5 and 0.45 V. Each point is one .noise run at 2 and 3 GHz, which gives S21 at 2 GHz (from the ratio of output to input noise) and the noise figure at 3 GHz. A cubic spline through the points gives the VCAS where S21 at 2 GHz is 6 dB under its value at VDD, the 6-dB point. There the bench runs the full S-parameters and .noise, checks that the step is 6 dB within 0.1 dB, and reads each termination at the held codes. It then runs both searches again with VCAS held at the 6-dB point and reads the terminations at the codes they find. The rows gain_step_* in signoff/zandla.toml judge the ripple, S11, S22, the fall of S21 at every sweep step from VDD down to the 6-dB point, and both terminations after that search.
+
+<!-- gain control: written by tools/datasheet.py -->
+From runs of the gain bench on commit 1beb1dd (`signoff sim signoff/zandla.toml gain --corner CORNER --samples 0` at each corner, outside CI, 2026-12-24), at the searched codes unless a row says otherwise, on the extracted core as the electrical table above.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | unit |
+|---|---|---|---|---|---|
+| VCAS at the 6-dB point | 0.558 | 0.655 | 0.589 | 0.539 | V |
+| S21 at 2 GHz, VCAS at VDD | 9.59 | 10.38 | 8.96 | 10.41 | dB |
+| S21 at 2 GHz | 3.59 | 4.38 | 2.96 | 4.41 | dB |
+| gain ripple 0.1 to 6 GHz | 0.18 | 0.17 | 0.24 | 0.19 | dB |
+| S11, worst 0.1 to 6 GHz | -15.4 | -15.2 | -15.6 | -15.3 | dB |
+| S22, worst 0.1 to 6 GHz | -13.6 | -13.7 | -13.7 | -13.0 | dB |
+| 3-dB bandwidth | 10.85 | 10.63 | 10.85 | 10.32 | GHz |
+| noise figure at 3 GHz, VCAS at VDD | 3.77 | 3.00 | 4.35 | 3.03 | dB |
+| noise figure at 3 GHz | 5.40 | 4.54 | 6.29 | 4.35 | dB |
+| largest change of S21 at 2 GHz between sweep points, VDD down | -0.64 | -0.53 | -0.53 | -0.47 | dB |
+| TERM_G against 50 ohm, codes searched at VDD | 0.43 | 1.61 | -0.15 | -0.85 | % |
+| TERM_D against 50 ohm, codes searched at VDD | -1.36 | -1.20 | -2.24 | -0.44 | % |
+| TERM_G against 50 ohm, codes searched at the 6-dB point | 0.44 | 1.65 | -0.13 | -0.84 | % |
+| TERM_D against 50 ohm, codes searched at the 6-dB point | -1.33 | -1.15 | -2.20 | -0.42 | % |
+| gate and drain codes searched at VDD | 21 and 25 | 48 and 11 | 33 and 11 | 14 and 37 | |
+| gate and drain codes searched at the 6-dB point | 21 and 25 | 48 and 11 | 33 and 11 | 14 and 37 | |
+
+Over the four corners S21 at 2 GHz falls 0.32 to 1.01 dB per 50 mV of VCAS between 0.8 and 0.7 V, 1.59 to 7.42 dB between 0.6 and 0.55 V, and 2.20 to 3.40 dB per 50 mV between the sweep points around the 6-dB point. The 6-dB point lies between 0.539 V (ff_cold) and 0.655 V (ss_cold), 116 mV apart.
+
+At the 6-dB point S11 stays at or below -10 dB, S22 at or below -10 dB and the ripple at or below 0.75 dB at every corner, so match and flatness hold from VDD down to 0.558 V at tt, 0.655 V at ss_cold, 0.589 V at ss_hot, 0.539 V at ff_cold. They are judged at those two ends only; between them the sweep gives S21 and the noise figure.
+<!-- end of gain control -->
+
+In that run the searches with VCAS at the 6-dB point find the codes found at VDD at every corner, so a user may trim at either VCAS and change it afterwards. Below the 6-dB point the law steepens further and the noise figure rises quickly (right-hand curve). Match and flatness have not been simulated below the 6-dB point, nor between it and VDD.
+
+![Gain control](gain_control.png)
+
 ## Layout and fill
 
 The drawn leaves are dense over their own outlines, and fill over them would add capacitance that their extraction does not hold. Metal density over each leaf's outline (tools/layout_density.py on the GDS that `make all` draws):
@@ -135,9 +172,9 @@ S-parameters at the four corners after the trim, with S21 at tt at the reset cod
 
 ![S-parameters](s_parameters.png)
 
-Noise figure against frequency, and gain at 2 GHz against the cascode gate voltage:
+Noise figure against frequency:
 
-![Noise figure](noise_figure.png) ![Gain control](gain_control.png)
+![Noise figure](noise_figure.png)
 
 The drawn leaves (gain cell, TERM_G, TERM_D):
 
