@@ -121,7 +121,7 @@ def trim_at(env, folder, vcas):
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((folder.parent / ".spiceinit").read_text())
     # the nodesets of the run at VDD spare each operating point its gmin stepping
-    nodesets = nodeset_lines(folder.parent / "taps.raw", leave_out={"ctl"})
+    nodesets = nodeset_lines(folder.parent / "taps.raw", leave_out={"ctlg", "ctld"})
     netlist = folder / "held_vcas.netlist.spice"
     netlist.write_text(open(env["SIGNOFF_NETLIST"]).read() + "\n" + "\n".join([
         "* VCAS at the gain step, over the bench's own drive",
@@ -131,7 +131,7 @@ def trim_at(env, folder, vcas):
     ]) + "\n")
     trim_env = {**env, "SIGNOFF_NETLIST": str(netlist)}
 
-    level, sides = searches(BENCH, trim_env, folder)
+    sides = searches(BENCH, trim_env, folder)
     names, table = read_raw_table(folder / "taps.raw")
     if "v(vcas)" not in names:
         sys.exit(f"{BENCH}: the search's operating point holds no v(vcas)")
@@ -139,12 +139,12 @@ def trim_at(env, folder, vcas):
     if abs(held - vcas) > VCAS_TOLERANCE_V:
         sys.exit(f"{BENCH}: VCAS sat at {held:.5f} V in the search, not at {vcas:.5f} V")
 
-    controls = {"searched": [sides[side][0][sides[side][2]] for side in ("g", "d")]}
+    controls = {"searched": [sides[side][1][sides[side][3]] for side in ("g", "d")]}
     log = ngspice(BENCH, termination_deck(trim_env, controls), folder, "terminations")
     found = values(BENCH, log, ["rterm_g_searched", "rterm_d_searched"])
     return {
-        "trim_code_g": sides["g"][2],
-        "trim_code_d": sides["d"][2],
+        "trim_code_g": sides["g"][3],
+        "trim_code_d": sides["d"][3],
         "term_g_err_pct": 100 * (found["rterm_g_searched"] / 50 - 1),
         "term_d_err_pct": 100 * (found["rterm_d_searched"] / 50 - 1),
     }
@@ -156,8 +156,8 @@ def main():
     temp = float(env["SIGNOFF_TEMP"])
 
     # codes from the searches at VDD, as the bound bench holds them
-    _, sides = searches(BENCH, env, folder)
-    codes = {side: code for side, (_, _, code) in sides.items()}
+    sides = searches(BENCH, env, folder)
+    codes = {side: code for side, (_, _, _, code) in sides.items()}
     levels = held_levels(codes)
 
     # DC alone, so the cells come off the RF model; the node voltages are the same on it

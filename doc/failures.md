@@ -148,3 +148,12 @@ No fix yet: the row is the project's own. The whole IP at ff, 85 C and 1.08 V me
 ## Operating point at every VCAS step
 rf drew the gain control curve by altering VCAS and running a one-point .ac at each of eight steps. Every .ac finds its operating point afresh, and on the extracted core Sparse found it only by gmin stepping, about 1000 iterations and 15 to 20 CPU s a step at tt, so the curve cost rf about two CPU minutes a corner. KLU with nodesets was no cure: it has no matrix element for some of the nodes and lost the operating point.
 Fix: the gain bench takes one operating point at VDD with the cells off the RF model (9 CPU s at tt, every node within 1e-8 V of the point on the RF model) and gives its node voltages to every later deck as nodesets. Each step then converges in 7 to 16 iterations, about 2 CPU s with the matrix reordering that every analysis repeats, and rf no longer sweeps VCAS.
+
+## Trimmed terminations that followed the supply
+Both DAC strings were ratiometric to VDD, and TERM_G's NMOS sat near subthreshold at ss_cold, where its gate drive of 0.95 V stood 0.12 V under a 1.08 V supply. Codes held from one end of the supply range to the other moved the terminations by 10 to 25%.
+Routes weighed (single-device runs at the four corners, and the search bench): a current-fed gate string referred to VGBS leaves 56 to 71 mV for its source at ss_cold 5% under 1.08 V, too little for any source; forward body bias on the p-well lowers the needed drive by 40 mV at 0.3 V and is still short; a DC block in series with TERM_G puts its MIM plate's 0.4% substrate capacitance on the line's end and moves the replica's common mode out of the comparator's range.
+Fix: TERM_G's triode units are PMOS (16 um, L = 0.2 um) in an n-well at VGB, pulled down from VGB by a gate string that hangs from VGBS to ground, so its drive is a fraction of VGB. The drain string hangs from VDD and ends on a follower whose gate sits a mirrored drop under VDD. Neither span follows VDD: held codes moved TERM_G by at most 1.8% and TERM_D by at most 2.3% at 5% under and over each corner's supply (search bench at the four corners on the working tree of commit 07e7558). The isolbox went with the NMOS, and signoff's own LVS now compares term_gate.
+
+## DAC settling with current-fed strings
+The first current-fed drain string, with its end on a plain current sink, left the trim bench's DAC error at 18 LSB at ss_cold. The tap switches of all four groups charge at each code step, and a high-impedance string end recovers slowly, through the mirror that also follows the VGBS loop.
+Fix: every group of the drain DAC has transmission gates, since all its taps are now mid-rail; its string ends on a follower; VGBS has 40 pF; both DACs' output capacitors are 0.25 pF; and the trim bench steps only the selected DAC, as TERM_CAL does. The bench's DAC error is 0.15 LSB at ss_cold.
