@@ -69,6 +69,13 @@ let ok = 1
 let dac_worst = 0
 let mux_worst = 0
 let errors = 0
+let decide_worst = 0
+let rises = 0
+let falls = 0
+
+* Each answer must hold from this long after the falling clock edge. flow/constraint.sdc gives cmp
+* the same figure as its input delay on the falling edge, and a test holds the two equal.
+let tdecide = 6.0n
 
 * steady vlo, taken before the first checked bit
 let vlog0 = 1e30
@@ -88,7 +95,7 @@ let k = 2
 while k < 16
   let code = codes[k]
   let tfire = 40n*k + 30n
-  let tlate = tfire + 9.5n
+  let tlate = tfire + tdecide
   let tnext = tfire + 10.5n
   let ag = 1e30
   let ad = 1e30
@@ -106,8 +113,10 @@ while k < 16
   meas tran qn find v(outn) at=$&tlate
   meas tran rp find v(outp) at=$&tnext
   meas tran rn find v(outn) at=$&tnext
+  let op = 1e30
+  meas tran op find v(outp) at=$&tfire
   let failed = (ag gt 1e29) or (ad gt 1e29) or (ap gt 1e29) or (an gt 1e29)
-  let failed = failed or (qp gt 1e29) or (qn gt 1e29) or (rp gt 1e29) or (rn gt 1e29)
+  let failed = failed or (qp gt 1e29) or (qn gt 1e29) or (rp gt 1e29) or (rn gt 1e29) or (op gt 1e29)
   if failed
     let ok = 0
   end
@@ -153,6 +162,26 @@ while k < 16
   if wrong
     let errors = errors + 1
   end
+
+  * decision time, from the falling clock edge until cmp is within 10% of VDD of its new answer
+  * for good; an answer that repeats the last one leaves cmp still and has none
+  let high = 0.9*vdd0
+  let low = 0.1*vdd0
+  let settled = 1e30
+  if expected and (op lt high) and (rp gt high)
+    meas tran settled when v(outp)=$&high rise=last from=$&tfire to=$&tnext
+    let rises = rises + 1
+  end
+  if (not expected) and (op gt low) and (rp lt low)
+    meas tran settled when v(outp)=$&low fall=last from=$&tfire to=$&tnext
+    let falls = falls + 1
+  end
+  if settled lt 1e29
+    let decide = (settled - tfire)*1e9
+    if decide gt decide_worst
+      let decide_worst = decide
+    end
+  end
   let k = k + 1
 end
 
@@ -173,6 +202,9 @@ if ok
   echo "dac_settle_lsb = $&dac_worst"
   echo "mux_settle_uv = $&mux_worst"
   echo "cmp_errors = $&errors"
+  echo "cmp_decision_ns = $&decide_worst"
+  echo "cmp_rises = $&rises"
+  echo "cmp_falls = $&falls"
   echo "string_ua = $&string_current"
   rusage totalcputime
 else
