@@ -2,7 +2,7 @@
 
 module term_cal_cosim (
     input  logic [2:0]  din,
-    output logic [15:0] dout
+    output logic [16:0] dout
 );
 
     term_cal term_cal (
@@ -14,7 +14,8 @@ module term_cal_cosim (
         .sel   (dout[12]),
         .swap  (dout[13]),
         .cmp_en(dout[14]),
-        .done  (dout[15])
+        .done  (dout[15]),
+        .fail  (dout[16])
     );
 
 endmodule

@@ -7,7 +7,7 @@
 * with every output at 0, so a bench must look for that message.
 
 .subckt term_cal_digital clk rst_n cmp code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
-+ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done vdd vss
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done fail vdd vss
 
 * Inputs
 ain [%vd(cmp vss) %vd(rst_n vss) %vd(clk vss)] [cmp_dig rst_n_dig clk_dig] term_cal_in
@@ -17,18 +17,18 @@ ain [%vd(cmp vss) %vd(rst_n vss) %vd(clk vss)] [cmp_dig rst_n_dig clk_dig] term_
 * A reset held low from time zero is applied at the first rising edge of clk, since the
 * Verilator model sees no falling edge of rst_n. The outputs read 0 until then.
 * d_cosim maps the first element of each vector to the most significant bit,
-* so both vectors are listed from din[2] and dout[15] down.
+* so both vectors are listed from din[2] and dout[16] down.
 alogic [cmp_dig rst_n_dig clk_dig]
-+ [done_dig cmp_en_dig swap_dig sel_dig
++ [fail_dig done_dig cmp_en_dig swap_dig sel_dig
 +  code_d5_dig code_d4_dig code_d3_dig code_d2_dig code_d1_dig code_d0_dig
 +  code_g5_dig code_g4_dig code_g3_dig code_g2_dig code_g1_dig code_g0_dig] term_cal_cosim
 
 * Outputs
 * The levels follow the deck parameter vdd, not the vdd pin.
-aout [done_dig cmp_en_dig swap_dig sel_dig
+aout [fail_dig done_dig cmp_en_dig swap_dig sel_dig
 +  code_d5_dig code_d4_dig code_d3_dig code_d2_dig code_d1_dig code_d0_dig
 +  code_g5_dig code_g4_dig code_g3_dig code_g2_dig code_g1_dig code_g0_dig]
-+ [%vd(done vss) %vd(cmp_en vss) %vd(swap vss) %vd(sel vss)
++ [%vd(fail vss) %vd(done vss) %vd(cmp_en vss) %vd(swap vss) %vd(sel vss)
 +  %vd(code_d5 vss) %vd(code_d4 vss) %vd(code_d3 vss) %vd(code_d2 vss) %vd(code_d1 vss) %vd(code_d0 vss)
 +  %vd(code_g5 vss) %vd(code_g4 vss) %vd(code_g3 vss) %vd(code_g2 vss) %vd(code_g1 vss) %vd(code_g0 vss)]
 + term_cal_out

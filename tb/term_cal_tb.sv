@@ -19,6 +19,7 @@ module term_cal_tb;
     logic       swap;
     logic       cmp_en;
     logic       done;
+    logic       fail;
 
     term_cal #(
         .WAIT_CYCLES(WAIT_CYCLES)
@@ -31,7 +32,8 @@ module term_cal_tb;
         .sel   (sel),
         .swap  (swap),
         .cmp_en(cmp_en),
-        .done  (done)
+        .done  (done),
+        .fail  (fail)
     );
 
     always #10 clk = ~clk;
@@ -79,11 +81,12 @@ module term_cal_tb;
         if (code_g !== gate || code_d !== drain || {sel, swap, cmp_en, done} !== control)
             report($sformatf("%s: code_g %0d code_d %0d sel swap cmp_en done %b, expected %0d %0d %b",
                              label, code_g, code_d, {sel, swap, cmp_en, done}, gate, drain, control));
+        if (!control[0] && fail !== 1'b0) report($sformatf("%s: fail %b before done", label, fail));
     endtask
 
     // Icarus returns 1 from $isunknown on a concatenation, so the outputs are gathered first.
-    logic [15:0] outputs;
-    assign outputs = {code_g, code_d, sel, swap, cmp_en, done};
+    logic [16:0] outputs;
+    assign outputs = {code_g, code_d, sel, swap, cmp_en, done, fail};
 
     always @(posedge clk) begin
         if (armed && $isunknown(outputs)) begin
@@ -93,7 +96,7 @@ module term_cal_tb;
     end
 
     always @(posedge clk) begin
-        logic [15:0] outputs_before;
+        logic [16:0] outputs_before;
         logic [5:0]  searched_before;
         logic [5:0]  searched_after;
         logic [5:0]  expected;
@@ -127,9 +130,9 @@ module term_cal_tb;
                 sample = step / 2 - 1;
                 search = sample / 6;
                 bit_index = 5 - sample % 6;
-                if (outputs_before[3:1] !== {search[1:0], 1'b1})
+                if (outputs_before[4:2] !== {search[1:0], 1'b1})
                     report($sformatf("sel swap cmp_en %b before a sample of search %0d",
-                                     outputs_before[3:1], search));
+                                     outputs_before[4:2], search));
                 if (searched_before[bit_index] !== 1'b1 ||
                     (searched_before & ((6'd1 << bit_index) - 6'd1)) !== 6'd0)
                     report($sformatf("trial code %b for bit %0d", searched_before, bit_index));
@@ -197,6 +200,7 @@ module term_cal_tb;
         #2;
         if (!near(code_g, gate_target) || !near(code_d, drain_target))
             report("final code more than 1 LSB from the target");
+        if (fail !== 1'b0) report("fail raised on an in-range trim");
         if (offset_volts == 0.0) begin
             direct_ok = near(result[0], gate_target) && near(result[2], drain_target);
             if (!direct_ok) report("direct search more than 1 LSB from the target");

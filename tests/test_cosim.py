@@ -21,7 +21,7 @@ OUTPUT_LAG = (0.5e-9, 2e-9)
 MEASURES = (
     "code_g_reset", "code_d_reset", "code_g_wait", "code_d_wait", "cmp_en_wait",
     "t_cmp_en_on", "t_cmp_en_off", "t_done", "done_end", "cmp_en_end",
-    "code_g_end", "code_d_end",
+    "code_g_end", "code_d_end", "fail_wait", "fail_end",
 )
 
 
@@ -118,6 +118,7 @@ def test_cosim_smoke(tmp_path):
     assert_code(values["code_g_wait"], 0, "code_g in the wait")
     assert_code(values["code_d_wait"], 63, "code_d in the wait")
     assert values["cmp_en_wait"] < 0.1 * vdd
+    assert values["fail_wait"] < 0.1 * vdd
 
     # Searches
     assert_edge(values["t_cmp_en_on"], CMP_EN_EDGE, "cmp_en rise")
@@ -127,5 +128,6 @@ def test_cosim_smoke(tmp_path):
     # Final state
     assert values["done_end"] > 0.9 * vdd
     assert values["cmp_en_end"] < 0.1 * vdd
+    assert values["fail_end"] < 0.1 * vdd, "fail raised on an in-range trim"
     assert_code(values["code_g_end"], code_g, "final code_g")
     assert_code(values["code_d_end"], code_d, "final code_d")

@@ -19,6 +19,7 @@ from term_cal_model import (  # noqa: E402
     direct_result,
     edge_outputs,
     expected_code,
+    pair_failed,
     swapped_result,
 )
 
@@ -87,9 +88,18 @@ def test_sequence_timing():
     assert len(outputs) == DONE_EDGE
     assert outputs[0] == RESET_OUTPUTS
     assert outputs[CMP_EN_EDGE - 2] == RESET_OUTPUTS
-    assert outputs[CMP_EN_EDGE - 1] == (32, 63, 0, 0, 1, 0)
+    assert outputs[CMP_EN_EDGE - 1] == (32, 63, 0, 0, 1, 0, 0)
     assert [row[5] for row in outputs].index(1) == DONE_EDGE - 1
-    assert outputs[-1][2:] == (1, 1, 0, 1)
+    assert outputs[-1][2:] == (1, 1, 0, 1, 0)
+    assert all(row[6] == 0 for row in outputs)
+
+
+def test_pair_verdict():
+    assert pair_failed(0, 0) and pair_failed(63, 63)
+    assert pair_failed(0, 63) and pair_failed(63, 0)
+    assert pair_failed(4, 60) and not pair_failed(4, 59)
+    assert not pair_failed(0, 17) and not pair_failed(63, 33)
+    assert not pair_failed(1, 1) and not pair_failed(62, 62)
 
 
 def test_gate_direct_search_steps():

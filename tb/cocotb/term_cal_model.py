@@ -12,8 +12,9 @@ CYCLES_PER_SEARCH = 2 * BITS
 SEARCHES = ((0, 0), (0, 1), (1, 0), (1, 1))
 CMP_EN_EDGE = WAIT_CYCLES + 1
 DONE_EDGE = CMP_EN_EDGE + len(SEARCHES) * CYCLES_PER_SEARCH
-RESET_OUTPUTS = (0, TOP_CODE, 0, 0, 0, 0)
-OUTPUT_NAMES = ("code_g", "code_d", "sel", "swap", "cmp_en", "done")
+RESET_OUTPUTS = (0, TOP_CODE, 0, 0, 0, 0, 0)
+OUTPUT_NAMES = ("code_g", "code_d", "sel", "swap", "cmp_en", "done", "fail")
+SPREAD_LIMIT = 55
 
 
 def exact(value):
@@ -63,6 +64,53 @@ def rounded_mean(first, second):
     return (first + second + 1) >> 1
 
 
+def pair_failed(first, second):
+    same_rail = first == second and first in (0, TOP_CODE)
+    return same_rail or abs(first - second) > SPREAD_LIMIT
+
+
+@dataclass(frozen=True)
+class Curves:
+    """Each replica's voltage less its reference at every code, in mV, and the comparator's offset in mV.
+
+    A target beyond the curves is a reference out of range; a constant curve is an open or shorted replica.
+    """
+
+    gate: tuple
+    drain: tuple
+    offset: Fraction
+
+    @classmethod
+    def of(cls, gate, drain, offset=0):
+        return cls(tuple(map(exact, gate)), tuple(map(exact, drain)), exact(offset))
+
+    def comparator(self, sel, swap, code):
+        balance = (self.drain if sel else self.gate)[code]
+        if swap:
+            balance = -balance
+        return int(balance + self.offset > 0)
+
+
+def line(target, slope):
+    """Replica of a constant slope in mV a code, balancing at target."""
+    target, slope = exact(target), exact(slope)
+    return tuple(slope * (target - code) for code in range(TOP_CODE + 1))
+
+
+def level(value):
+    return (exact(value),) * (TOP_CODE + 1)
+
+
+@dataclass(frozen=True)
+class Stuck:
+    """Comparator whose output is held at one level."""
+
+    answer: int
+
+    def comparator(self, sel, swap, code):
+        return self.answer
+
+
 def clear_of_rails(target, offset):
     target, offset = exact(target), exact(offset)
     return all(0 < result < TOP_CODE for result in (direct_result(target, offset), swapped_result(target, offset)))
@@ -75,17 +123,17 @@ def expected_code(target, offset):
 
 
 def edge_outputs(trim, wait_cycles=WAIT_CYCLES):
-    """Outputs (code_g, code_d, sel, swap, cmp_en, done) after every rising edge from reset release.
+    """Outputs (code_g, code_d, sel, swap, cmp_en, done, fail) after every rising edge from reset release.
 
     Entry k is after edge k + 1. Each bit takes a settling edge and a deciding edge, and the
     deciding edge acts on the comparator's answer for the trial code that was held before it.
     """
     codes = [0, TOP_CODE]
-    sel = swap = cmp_en = done = 0
+    sel = swap = cmp_en = done = fail = 0
     outputs = []
 
     def record():
-        outputs.append((codes[0], codes[1], sel, swap, cmp_en, done))
+        outputs.append((codes[0], codes[1], sel, swap, cmp_en, done, fail))
 
     # wait
     for _ in range(wait_cycles):
@@ -121,6 +169,7 @@ def edge_outputs(trim, wait_cycles=WAIT_CYCLES):
                 # the multiplexer stays on the drain replica, swapped
                 cmp_en = 0
                 done = 1
+                fail = int(pair_failed(*results[:2]) or pair_failed(*results[2:]))
         record()
 
     return outputs, results

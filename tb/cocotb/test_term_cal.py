@@ -6,16 +6,23 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
+from balance_curves import CURVES
 from term_cal_model import (
     CMP_EN_EDGE,
     CYCLES_PER_SEARCH,
     DONE_EDGE,
     OUTPUT_NAMES,
     RESET_OUTPUTS,
+    TOP_CODE,
+    Curves,
+    Stuck,
     Trim,
     clear_of_rails,
     edge_outputs,
     expected_code,
+    level,
+    line,
+    exact,
 )
 
 SEED = 20261223
@@ -23,6 +30,9 @@ RANDOM_CASES = 12
 TAIL_EDGES = 20
 STOP_NS = 1500
 RESET_CYCLES = 3
+
+# Largest comparator offset that a good part must survive without raising fail, in mV
+GOOD_OFFSET_MV = 3
 
 # First edges of the later searches
 GATE_SWAPPED = CMP_EN_EDGE + CYCLES_PER_SEARCH
@@ -102,11 +112,12 @@ class Bench:
             await Timer(STOP_NS, unit="ns")
         self.dut.rst_n.value = 1
 
-    async def trim_run(self, case, trim, stops=None, cut=None):
+    async def trim_run(self, case, trim, stops=None, cut=None, flag=None):
         """Clock a trim through from reset release, checking every edge.
 
         stops maps an edge number to "low" (clock held before it) or "high" (held after it).
         cut = (edge, phase) asserts reset after that edge, in its high or low phase, and ends the run.
+        flag, where given, is the level that fail must hold after done.
         """
         stops = stops or {}
         self.trim = trim
@@ -142,6 +153,10 @@ class Bench:
         if first_done != DONE_EDGE:
             case.fail("done timing", f"done rose at edge {first_done}, expected {DONE_EDGE}")
         final = self.outputs()
+        if flag is not None and (final is None or final[6] != flag):
+            case.fail("fail flag", f"fail {final and final[6]} after done, expected {flag}")
+        if not isinstance(trim, Trim):
+            return
         wanted = (expected_code(trim.target_g, trim.offset), expected_code(trim.target_d, trim.offset))
         if final is None or final[0] != wanted[0]:
             case.fail("gate code", f"code_g {final and final[0]}, expected {wanted[0]}")
@@ -186,9 +201,74 @@ def random_cases(rng):
     return cases
 
 
+def moved(curve, code):
+    """The curve with its reference moved so that it balances halfway between code and code + 1."""
+    shift = (curve[code] + curve[code + 1]) / 2
+    return tuple(value - shift for value in curve)
+
+
+def offsets(step):
+    count = int(GOOD_OFFSET_MV / exact(step))
+    return [exact(step) * number for number in range(-count, count + 1)]
+
+
+def failing_cases():
+    """A stuck comparator, an open or shorted replica and a reference beyond the DAC's span."""
+    typical = {side: tuple(map(exact, curve)) for side, curve in CURVES["tt"].items()}
+    below = tuple(value - typical["gate"][0] - 4 for value in typical["gate"])
+    above = tuple(value - typical["drain"][TOP_CODE] + 4 for value in typical["drain"])
+    faults = [
+        ("gate replica open", level(400), typical["drain"]),
+        ("gate replica shorted", level(-25), typical["drain"]),
+        ("drain replica open", typical["gate"], level(-1000)),
+        ("drain replica shorted", typical["gate"], level(50)),
+        ("gate reference below code 1", below, typical["drain"]),
+        ("drain reference above code 63", typical["gate"], above),
+        ("both references beyond the span", line(-25, "0.2"), line(90, "0.21")),
+    ]
+    cases = [("comparator stuck at 0", Stuck(0)), ("comparator stuck at 1", Stuck(1))]
+    for name, gate, drain in faults:
+        for offset in (-GOOD_OFFSET_MV, 0, GOOD_OFFSET_MV):
+            cases.append((f"{name}, offset {offset:+d} mV", Curves.of(gate, drain, offset)))
+    return cases
+
+
+def spread_cases():
+    """Offsets in code units that part one pair by the spread limit and by one code more."""
+    return [
+        ("both pairs 55 apart", Trim.of(32, 32, "27.5"), flagged(0)),
+        ("gate pair 56 apart", Trim.of("32.5", 20, 28), flagged(1)),
+        ("drain pair 56 apart", Trim.of(20, "32.5", 28), flagged(1)),
+    ]
+
+
+def good_cases():
+    """Each corner's replicas from the search bench, at their own balance and moved to every code.
+
+    A balance under code 1 ends both searches on code 0, since the search never tries code 0,
+    so the moved curves run from 1.5 to 62.5.
+    """
+    groups = []
+    for corner, curves in CURVES.items():
+        gate, drain = (tuple(map(exact, curves[side])) for side in ("gate", "drain"))
+        trims = [Curves.of(gate, drain, offset) for offset in offsets("0.25")]
+        groups.append((f"{corner} replicas, offsets to 3 mV", trims))
+        trims = [Curves.of(moved(gate, code), moved(drain, code), offset)
+                 for code in range(1, TOP_CODE) for offset in offsets(GOOD_OFFSET_MV)]
+        groups.append((f"{corner} replicas moved to codes 1.5 to 62.5", trims))
+    return groups
+
+
 async def plain(bench, case, trim):
     await bench.reset(case)
     await bench.trim_run(case, trim)
+
+
+def flagged(level_after_done):
+    async def run(bench, case, trim):
+        await bench.reset(case)
+        await bench.trim_run(case, trim, flag=level_after_done)
+    return run
 
 
 def cut_case(cut, before, stopped=False):
@@ -230,7 +310,17 @@ def event_cases():
     ]
 
 
-@cocotb.test(timeout_time=20, timeout_unit="ms")
+def describe(trim):
+    if isinstance(trim, Trim):
+        gate = expected_code(trim.target_g, trim.offset)
+        drain = expected_code(trim.target_d, trim.offset)
+        return (f"gate {float(trim.target_g):5.2f} -> {gate:2d}  drain {float(trim.target_d):5.2f}"
+                f" -> {drain:2d}  offset {float(trim.offset):+6.2f}")
+    outputs, results = edge_outputs(trim)
+    return f"searches {results}  codes {outputs[-1][0]:2d} {outputs[-1][1]:2d}  fail {outputs[-1][6]}"
+
+
+@cocotb.test(timeout_time=200, timeout_unit="ms")
 async def trim_cases(dut):
     rng = random.Random(SEED)
     bench = Bench(dut)
@@ -241,6 +331,8 @@ async def trim_cases(dut):
 
     runs = [(name, trim, plain) for name, trim in fixed_cases() + random_cases(rng)]
     runs += event_cases()
+    runs += [(name, trim, flagged(1)) for name, trim in failing_cases()]
+    runs += spread_cases()
 
     failures = 0
     for name, trim, run in runs:
@@ -251,12 +343,26 @@ async def trim_cases(dut):
             case.fail("bench error", repr(error))
         failures += len(case.errors)
 
-        gate = expected_code(trim.target_g, trim.offset)
-        drain = expected_code(trim.target_d, trim.offset)
         verdict = "pass" if not case.errors else "FAIL " + ", ".join(case.errors)
-        print(f"{name:30s} gate {float(trim.target_g):5.2f} -> {gate:2d}  drain {float(trim.target_d):5.2f}"
-              f" -> {drain:2d}  offset {float(trim.offset):+6.2f}  {verdict}", flush=True)
+        print(f"{name:36s} {describe(trim)}  {verdict}", flush=True)
         for message in case.errors.values():
+            print(f"    {message}", flush=True)
+
+    # Good parts in groups, a line a group
+    for name, trims in good_cases():
+        errors = {}
+        for trim in trims:
+            case = Case(name)
+            try:
+                await flagged(0)(bench, case, trim)
+            except Exception as error:
+                case.fail("bench error", repr(error))
+            for check, message in case.errors.items():
+                errors.setdefault(check, f"offset {float(trim.offset):+.2f} mV: {message}")
+        failures += len(errors)
+        verdict = "pass" if not errors else "FAIL " + ", ".join(errors)
+        print(f"{name:48s} {len(trims):4d} trims, fail low after each  {verdict}", flush=True)
+        for message in errors.values():
             print(f"    {message}", flush=True)
 
     print(f"failures = {failures}", flush=True)

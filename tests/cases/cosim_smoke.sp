@@ -17,7 +17,7 @@ cclk clk 0 100f
 vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
 
 xlogic clk rst_n cmp code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
-+ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done vdd 0 term_cal_digital
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done fail vdd 0 term_cal_digital
 
 * Replicas
 bcode_g code_g 0 v=(v(code_g0) + 2*v(code_g1) + 4*v(code_g2) + 8*v(code_g3) + 16*v(code_g4) + 32*v(code_g5)) / {vdd}
@@ -49,6 +49,8 @@ aanswer [cmp_dig] [cmp] answer
 .meas tran t_cmp_en_off when v(cmp_en)={vdd/2} fall=1
 .meas tran t_done when v(done)={vdd/2} rise=1
 .meas tran done_end find v(done) at=3.75u
+.meas tran fail_end find v(fail) at=3.75u
+.meas tran fail_wait find v(fail) at=2.6u
 .meas tran cmp_en_end find v(cmp_en) at=3.75u
 .meas tran code_g_end find v(code_g) at=3.75u
 .meas tran code_d_end find v(code_d) at=3.75u
