@@ -6,11 +6,15 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
 # Ports
-# cmp comes from the StrongARM latch and rst_n from the bench, both on the clock edge.
-# The minimum delay stands for their own clock-to-output time.
-set inputs [get_ports {rst_n cmp}]
-set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $inputs
-set_input_delay -clock clk -min 0.5 $inputs
+# The StrongARM latch strobes while clk is low, so cmp is timed from the falling edge. Its maximum
+# delay is the decision time that benches/trim.sp checks every answer against, and a test holds the
+# two equal. rst_n comes from the bench on the rising edge. The minimum delays stand for the sources'
+# own clock-to-output time.
+set cmp_decision 6.0
+set_input_delay -clock clk -clock_fall -max $cmp_decision [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports rst_n]
+set_input_delay -clock clk -min 0.5 [get_ports rst_n]
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
