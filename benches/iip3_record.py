@@ -42,7 +42,7 @@ Vhigh m1 0 dc 0 sin(0 {amplitude:.6g} {TONES[1]:g})
 Vs2 s2 0 0
 Vclk clk 0 0
 Vrst rst_n 0 {{vdd}}
-Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done fail zandla
 .options klu
 .option reltol=1e-5
 

@@ -30,7 +30,7 @@ from zandla_rf import (
 
 BENCH = "rf"
 CODES = [f"code_g{bit}" for bit in range(6)] + [f"code_d{bit}" for bit in range(6)]
-DIGITAL_PORTS = ["clk", "rst_n", "cmp", *CODES, "sel", "swap", "cmp_en", "done", "vdd", "vss"]
+DIGITAL_PORTS = ["clk", "rst_n", "cmp", *CODES, "sel", "swap", "cmp_en", "done", "fail", "vdd", "vss"]
 CONTROLS = ["sel", "swap", "cmp_en"]
 
 # Trim runs 128 wait cycles and four 12-cycle searches at 50 MHz after the supply ramp
@@ -68,14 +68,15 @@ Vs1 s1 0 0
 Vs2 s2 0 0
 Vclk clk_s 0 pulse(0 {{vdd}} 5n 500p 500p 9.5n 20n)
 Rclk clk_s clk 50
-Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done fail zandla
 
 .control
 set num_threads=1
-save v(done) v(vgb) {' '.join(f'v(xdut.{name})' for name in CODES + CONTROLS)}
+save v(done) v(fail) v(vgb) {' '.join(f'v(xdut.{name})' for name in CODES + CONTROLS)}
 tran 1n {TRIM_STOP} 0 5n
 meas tran t_done when v(done)={vdd / 2:.4f} rise=1
 meas tran vgb_end find v(vgb) at={TRIM_STOP - 50e-9}
+meas tran fail_end find v(fail) at={TRIM_STOP - 50e-9}
 {measures}
 .endc
 .end
@@ -91,6 +92,8 @@ def held_digital(levels, vdd):
         lines.append(f"R{name} {name}_s {name} 100")
     lines.append("Vdone_h done_s vss {:.4f}".format(vdd))
     lines.append("Rdone_h done_s done 100")
+    lines.append("Vfail_h fail_s vss 0")
+    lines.append("Rfail_h fail_s fail 100")
     lines.append(".ends term_cal_digital")
     return "\n".join(lines)
 
@@ -132,7 +135,7 @@ Vs1 s1 0 dc 0 ac 1
 Vs2 s2 0 dc 0 ac 0
 Vclk clk 0 0
 Vrst rst_n 0 {reset_level}
-Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done fail zandla
 .options sparse
 """
 
@@ -267,7 +270,7 @@ def main():
     # moves no code (startup trims on the RF model and prints its codes at every corner)
     plain = cell_basis(env, folder, "trim", [("rfmode=1", "rfmode=0")])
     log = ngspice(BENCH, trim_deck(plain), folder, "trim")
-    trim = values(BENCH, log, ["t_done", "vgb_end", *CODES, *CONTROLS])
+    trim = values(BENCH, log, ["t_done", "vgb_end", "fail_end", *CODES, *CONTROLS])
     levels = {name: int(trim[name] > vdd / 2) for name in CODES + CONTROLS}
     code_g = sum(levels[f"code_g{bit}"] << bit for bit in range(6))
     code_d = sum(levels[f"code_d{bit}"] << bit for bit in range(6))
@@ -276,6 +279,9 @@ def main():
             sys.exit(f"rf: {name} ended at {trim[name]:.3f} V, neither 0 nor 1")
     if levels["cmp_en"]:
         sys.exit("rf: cmp_en still high after DONE")
+    if 0.1 * vdd < trim["fail_end"] < 0.9 * vdd:
+        sys.exit(f"rf: fail ended at {trim['fail_end']:.3f} V, neither 0 nor 1")
+    trim_fail = int(trim["fail_end"] > vdd / 2)
 
     # small signal at the final codes
     deck, temp = ac_deck(env, levels, corner)
@@ -305,6 +311,7 @@ def main():
         "term_g_err_pct": 100 * (ac["rterm_g_100m"] / 50 - 1),
         "term_d_err_pct": 100 * (ac["rterm_d_100m"] / 50 - 1),
         "done_us": trim["t_done"] * 1e6,
+        "trim_fail": trim_fail,
         "rfin_dc_v": ac[r"v\(rfin\)"],
         "rfout_dc_v": ac[r"v\(rfout\)"],
         "supply_ma": ac["supply_ma"],

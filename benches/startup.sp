@@ -24,7 +24,7 @@ Vs2 s2 0 0
 Vstep step 0 pulse(0 1 3.8u 31.25p 31.25p 0 62.5p)
 Rstep step 0 1k
 
-Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done zandla
+Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done fail zandla
 
 * the bias block alone, for its VGB
 Vdd2 vdd2 0 pwl(0 0 200n {vdd})

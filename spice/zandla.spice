@@ -43,11 +43,11 @@ Xcmp cmp_p cmp_n clk cmp_en cmp cmp_b vdd vss cmp_sa
 .ends zandla_analog
 
 * The whole IP
-.subckt zandla rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd clk rst_n done
+.subckt zandla rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd clk rst_n done fail
 Xan rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd
 + clk cmp_en sel swap cmp
 + code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
 + code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 zandla_analog
 Xcal clk rst_n cmp code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
-+ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done vdd vss term_cal_digital
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done fail vdd vss term_cal_digital
 .ends zandla
