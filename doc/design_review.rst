@@ -160,3 +160,15 @@ The signed-off IP was read again for what its simulations leave out: the gain ce
      - CI's time limit
      - rf's trim transient takes the cells off the RF model (rfmode = 0), and the searches' DC runs do too; every small-signal, noise and tone figure is on the RF model. The startup bench trims on the RF model, and the two land on the same codes at every corner (tt 21 and 25, ss_cold 48 and 11, ss_hot 33 and 12, ff_cold 14 and 37, gate and drain). Mismatch samples run the forward transfer alone, and the bound bench and the reset codes' run drive port 1 alone. CI took 34 minutes 1 second on 8 cores, 12,628 CPU seconds of benches.
      - the datasheet's code comparison; bench CPU times and CI's wall time in the README.
+   * - TERM_CAL never reported a failed trim. A comparator stuck at either level ends the direct and swapped searches on opposite rails, an open or shorted replica or a reference beyond the DAC's span ends both on one rail, and in each case a code was loaded and DONE rose as usual.
+     - a part out of specification with DONE high
+     - TERM_CAL has a fail output, the pin FAIL, high with DONE when both searches of a pair end on the same rail or more than 55 codes apart. rf prints it after the trim as trim_fail, and the trim_fail rows hold it at 0 at every corner and mismatch sample. The datasheet says what the user does with a failure.
+     - logic bench: cocotb cases that must raise FAIL (comparator stuck at 0 and at 1, each replica open and shorted, each reference beyond its end of the span) and the cases below that must not; trim_fail and trim_fail_mismatch; planted fault comparator_stuck (outp of the comparator's latch held high), caught by trim_fail.
+   * - The flow timed cmp 4 ns after the rising clock edge, but the StrongARM strobes while the clock is low, so cmp changes after the falling edge and its decision time was never part of the slack.
+     - signed-off slack overstated
+     - flow/constraint.sdc times cmp from the falling edge with a maximum delay of 6.0 ns, the time after which benches/trim.sp checks every answer, and tests/test_cmp_timing.py holds the two equal. The trim bench's worst decision time is 4.275 ns at ss_cold (`signoff sim signoff/zandla.toml trim --corner ss_cold` with the bench of commit 9a5b536), so the figure has 1.7 ns of margin. The flow on commit 6c7eb84 gives a setup slack of 1.067 ns at the slow corner and 2.801 ns at the fast one, hold 0.371 and 0.092 ns.
+     - flow_setup and flow_hold; trim_decisions; tests/test_cmp_timing.py.
+   * - A flag on rails alone would flag good parts. Where a replica's curve is flat near one end of the span, a comparator offset of a few mV sends one search of a good pair to a rail while the other lands in range.
+     - false failures
+     - One search on a rail raises nothing. A stuck comparator parts a pair by 63 codes, and 3 mV of offset parts one by at most 47 on the search bench's replica curves with the balance moved to every code, 30 at each corner's own balance (the logic bench's model replayed on tb/cocotb/balance_curves.py in 0.25 mV steps), so the limit of 55 leaves 8 codes each way. The datasheet states that a reference error which moves the code within the span raises nothing. The replicas' MOS-off end still sits within 3 mV of some targets at ff_cold, which is analog work outside TERM_CAL.
+     - logic bench: the four corners' curves at their own balance with offsets to 3 mV in 0.25 mV steps and moved to every code from 1.5 to 62.5 with -3, 0 and +3 mV, FAIL low after each of 844 trims; pairs 55 codes apart (low) and 56 (high).

@@ -130,6 +130,7 @@ The datasheet (doc/datasheet.md) gives the figures a designer needs to place zan
 | clk | in | 50 MHz trim clock |
 | rst_n | in | reset, low active; the trim runs once after it rises |
 | done | out | high when both terminations are trimmed |
+| fail | out | high with DONE when the trim has failed (doc/datasheet.md); low before DONE |
 
 RR and RT carry the replica current, so their sources must be stiff: every 1 mV of error there moves TERM_G by about 4% and TERM_D by about 2%, and the references must be as accurate. The drain replica is centred 10 mV below VDD because the cells' current through the choke, 10.2 mA at tt, drops that much in its 1 ohm, which puts TERM_D's line end about 10 mV under VDD; a choke of another resistance needs RT and REFD moved by its drop. The port DC levels and the user's coupling are in the datasheet.
 

@@ -31,6 +31,7 @@ The extraction is capacitance only. Two things it leaves out are put back above 
 | clk | in | 50 MHz trim clock |
 | rst_n | in | reset, active low; the trim runs once after it rises |
 | done | out | high when both terminations are trimmed |
+| fail | out | high with DONE when the trim has failed; low from reset until DONE |
 
 The DC levels are rf's operating point after the trim (RFIN is VGB, RFOUT is VDD less the cells' current in the drain line's and choke's series resistance); RFOUT moves with VCAS and with drive.
 
@@ -41,6 +42,12 @@ Both RF ports carry DC, so each needs a coupling capacitor: 1 nF or more at RFIN
 The references set the trimmed terminations directly. RR and RT carry the replica currents, so they must come from stiff sources, and every 1 mV of error at RR, RT, REFG or REFD moves TERM_G by about 4% or TERM_D by about 2%. The replica currents scale the terminations in proportion, so 1% of error in the 127 uA or the 250 uA moves its termination by 1%. The drain references sit 10 mV below VDD for the drop of the cells' current (10.2 mA through the choke at tt) in the choke's 1 ohm. A choke of another resistance needs RT and REFD moved by its drop.
 
 The clock must run while the trim does, about 3.6 us from reset. It can stop once DONE is high. VCAS lowers the gain as it falls below VDD (see the gain control curve). The benches trim with VCAS at VDD, and a trim at a lower VCAS has not been simulated.
+
+## Trim failure
+
+TERM_CAL raises FAIL together with DONE when either termination's pair of searches cannot be trusted. A pair fails when both searches end on the same rail (both at code 0 or both at 63), which a reference beyond the DAC's span or an open or shorted replica gives, or when the direct and swapped answers lie more than 55 codes apart, which a comparator stuck at either level gives (63 codes). With 3 mV of comparator offset a good pair lies at most 47 codes apart, from the model of the logic bench replayed on the search bench's replica curves (tb/cocotb/balance_curves.py) with the balance moved to every code, and one search alone may end on a rail without raising FAIL. FAIL is low from reset until DONE and stays as it is until the next reset. After a failure the loaded codes should not be used. The user checks the references and the replica currents and trims again with a new reset, and a part that fails again is rejected.
+
+The flag sees only the searches, not the target they found. A reference error that moves the landed code without driving a search to a rail raises nothing, so every 1 mV of error at a reference still moves its termination by about 4% (TERM_G) or 2% (TERM_D), as above, with FAIL low. A comparator offset beyond 3 mV, or one that drives a search to a rail, also moves the loaded code, and the flag sees it only once the pair is more than 55 codes apart.
 
 ## Electrical characteristics
 

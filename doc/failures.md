@@ -144,3 +144,12 @@ Fix: the rc run's gate wiring estimate is 1 mohm. The rc run then gives 9.42 dB 
 ## Cell transconductance at fast and hot
 At the crossings of fast devices with 85 C one extracted gain cell gives 37.77 to 37.78 mS at 3.5 mA, under the cell_gm row's 38 mS (make crossings on commit c463a59); at the signed-off corners the least is 38.41 mS at ss_hot.
 No fix yet: the row is the project's own. The whole IP at ff, 85 C and 1.08 V meets every bound row at the searched codes (`signoff sim crossings/zandla_crossings.toml bound --corner ff_hot_low` on commit ddaa9ca: S21 at 2 GHz 8.71 dB, bandwidth 9.77 GHz and ripple 0.46 dB at the upper bound; ripple 0.69 dB and S11 -13.7 dB at the lower bound).
+
+## Failure flag limit on a good pair
+The first limit on the distance between a pair's two answers was 47 codes, between a stuck comparator (63) and an estimate of about 30 for the worst good pair with 3 mV of offset. The logic bench's model replayed on the search bench's replica curves (tb/cocotb/balance_curves.py) with the balance moved to every code gave 47 at ss_cold: TERM_G balanced at code 43.5 with -3 mV of offset ends one search on code 0 and the other on 47, so the limit sat on a good pair with no margin.
+Cause: below code 30 the gate replica's curve at ss_cold is flat within 0.15 mV, and an offset carries a search across the whole flat stretch.
+Fix: TERM_CAL flags a pair more than 55 codes apart, 8 codes from both cases, and the cocotb bench checks pairs 55 and 56 codes apart.
+
+## rf's trim transient at tt
+`signoff sim signoff/zandla.toml rf --corner tt --samples 0` stops at 2.879 us with "Timestep too small" at TERM_G's isolbox diode (xg.xd1.xdpwdnw), on commit 9a5b536 and with the fail pin alike, so rf gives no figures at tt on this machine. CI passed the same bench on commit 927fe9c. With the comparator held high (planted fault comparator_stuck) the same transient runs through.
+No fix yet.
