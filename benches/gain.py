@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from bench_tools import cell_basis, environment, ngspice, termination_admittances, values
-from rf import held_circuit, held_levels
+from bench_tools import cell_basis, environment, ngspice, values
+from rf import forward_and_terminations, held_circuit, held_levels
 from search import searches, termination_deck
 from zandla_rf import (
     PASSBAND,
@@ -78,13 +78,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 alter Vcas dc = {vcas:.6f}
-ac dec 40 1meg 20g
-wrdata port1.txt v(p1) v(p2)
-{termination_admittances("xdut.xan.xamp")}
-let rterm_g = 1/real(yg)
-let rterm_d = 1/real(yd)
-meas ac rterm_g_100m find rterm_g at=100meg
-meas ac rterm_d_100m find rterm_d at=100meg
+{forward_and_terminations()}
 
 alter Vs1 acmag = 0
 alter Vs2 acmag = 1

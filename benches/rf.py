@@ -110,6 +110,17 @@ def held_levels(codes):
     return levels
 
 
+def forward_and_terminations():
+    """Port 1's sweep, and each termination from the line current into its end at 100 MHz."""
+    return f"""ac dec 40 1meg 20g
+wrdata port1.txt v(p1) v(p2)
+{termination_admittances("xdut.xan.xamp")}
+let rterm_g = 1/real(yg)
+let rterm_d = 1/real(yd)
+meas ac rterm_g_100m find rterm_g at=100meg
+meas ac rterm_d_100m find rterm_d at=100meg"""
+
+
 def held_circuit(env, levels, reset_level):
     """The whole IP with the logic's outputs held, both ports driven from 50 ohm."""
     return f"""{header(env)}
@@ -160,15 +171,7 @@ let dac_g_ma = 1000*abs(@n.xdut.xan.xdacs.xrg.nr1[ibody])
 let dac_d_ma = 1000*abs(@n.xdut.xan.xdacs.xrd.nr1[ibody])
 let iref_ma = 1000*@iref[current]
 print supply_ma cells_ma choke_ma dac_g_ma dac_d_ma iref_ma
-ac dec 40 1meg 20g
-wrdata port1.txt v(p1) v(p2)
-
-* terminations: line current into each end over the voltage across it, at 100 MHz
-{termination_admittances("xdut.xan.xamp")}
-let rterm_g = 1/real(yg)
-let rterm_d = 1/real(yd)
-meas ac rterm_g_100m find rterm_g at=100meg
-meas ac rterm_d_100m find rterm_d at=100meg
+{forward_and_terminations()}
 
 {reverse_and_noise() if corner else "* mismatch samples: no row of theirs needs port 2, noise or curves"}
 .endc

@@ -117,17 +117,9 @@ def taps(vectors, dac):
     return levels
 
 
-def searches(bench, env, folder):
-    """Each search as TERM_CAL runs it, on the balance at its DAC's taps.
-
-    Gives, for each side, its control sweep, its taps, its balance along the sweep
-    and the code that the search loads.
-    """
-    # DC alone, where the RF model's gate network carries no current: the cells come off it
-    plain = cell_basis(env, folder, "balance", [("rfmode=1", "rfmode=0")])
-    ngspice(bench, balance_deck(plain), folder, "balance")
+def read_sides(bench, folder):
+    """Each side's control sweep, taps, balance and searched code, from a run's raw files."""
     operating = read_raw(folder / "taps.raw")
-
     sides = {}
     for side, dac in (("g", "dacg"), ("d", "dacd")):
         sweep = read_raw(folder / f"balance_{side}.raw")
@@ -140,6 +132,18 @@ def searches(bench, env, folder):
             sys.exit(f"{bench}: {dac} taps run outside the control sweep")
         sides[side] = (level, tap, balance, sar_code(np.interp(tap, level, balance)))
     return sides
+
+
+def searches(bench, env, folder):
+    """Each search as TERM_CAL runs it, on the balance at its DAC's taps.
+
+    Gives, for each side, its control sweep, its taps, its balance along the sweep
+    and the code that the search loads.
+    """
+    # DC alone, where the RF model's gate network carries no current: the cells come off it
+    plain = cell_basis(env, folder, "balance", [("rfmode=1", "rfmode=0")])
+    ngspice(bench, balance_deck(plain), folder, "balance")
+    return read_sides(bench, folder)
 
 
 def balanced_code(level, tap, balance):

@@ -3,7 +3,7 @@
 
     build/venv/bin/python tools/balance_curves.py RUN "NAME OF THE RUN"
 
-RUN holds the search bench's folders, CORNER/balance.raw and CORNER/taps.raw, as
+RUN holds the search bench's folders, CORNER/balance_g.raw, balance_d.raw and taps.raw, as
 `signoff sim signoff/zandla.toml search --corner CORNER --out DIR` leaves them under DIR/spec/search.
 """
 
@@ -12,34 +12,22 @@ from pathlib import Path
 
 import numpy as np
 
-from zandla_rf import read_raw
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from search import read_sides  # noqa: E402
+
 OUTPUT = ROOT / "tb" / "cocotb" / "balance_curves.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
-def taps(vectors, dac):
-    names = [f"v(xdacs.{dac}_lo)"] + [f"v(xdacs.x{dac}.t[{code}])" for code in range(1, 64)]
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        sys.exit(f"balance_curves: taps missing from the operating point: {missing[:3]}")
-    return np.array([vectors[name][0] for name in names])
-
-
 def curves(folder):
-    operating = read_raw(folder / "taps.raw")
-    sweep = read_raw(folder / "balance.raw")
-    level = sweep["v(v-sweep)"]
     found = {}
-    for side, dac in (("gate", "dacg"), ("drain", "dacd")):
-        tap = taps(operating, dac)
-        if tap[0] < level[0] or tap[-1] > level[-1]:
-            sys.exit(f"balance_curves: {dac} taps run outside the sweep in {folder}")
-        balance = 1e3 * np.interp(tap, level, sweep[f"balance_{side[0]}"])
-        if np.any(np.diff(balance) >= 0):
-            sys.exit(f"balance_curves: the {side} balance does not fall with the code in {folder}")
-        found[side] = [f"{value:.4f}" for value in balance]
+    for side, (level, tap, balance, _) in read_sides("balance_curves", folder).items():
+        name = {"g": "gate", "d": "drain"}[side]
+        values = 1e3 * np.interp(tap, level, balance)
+        if np.any(np.diff(values) >= 0):
+            sys.exit(f"balance_curves: the {name} balance does not fall with the code in {folder}")
+        found[name] = [f"{value:.4f}" for value in values]
     return found
 
 
