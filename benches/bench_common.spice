@@ -11,11 +11,11 @@ Iref vdd iref dc 100u pwl(0 {100u*ramp_start} 200n 100u)
 Vcas vcas_s 0 {vdd}
 Rcas vcas_s vcas 1k
 
-* gate replica: RR at VGB - 12.5 mV, 127 uA into RG, REFG at VGB + 12.5 mV.
-* The gate NMOS is in subthreshold at ss_cold, where a replica read across a drop
+* gate replica: RR at VGB - 12.5 mV, 126 uA into RG, REFG at VGB + 12.5 mV.
+* The gate PMOS is in weak inversion at ss_cold, where a replica read across a drop
 * 2u wide passes sinh(u)/u times its conductance, so the gate drop is half the drain's.
 * The search stops on the last code whose replica is still above 200 ohm, which
-* leaves TERM_G up to one code (2 to 3.5%) high; the current is 1.6% over 125 uA to
+* leaves TERM_G up to one code (about 1.3%) high; the current is 0.8% over 125 uA to
 * centre that step on 50 ohm.
 * RR and RT carry the replica current, so their sources are stiff: every 1 mV
 * of error there moves the trimmed termination by 4% (gate) or 2% (drain).

@@ -18,9 +18,9 @@ Xdec vgb vdd vss decap
 .param dac_gate_offset = 107.9e-6
 .param dac_drain_offset = 55.2e-6
 
-* Trim DACs. Both spans follow VGB and neither follows VDD, so the trimmed terminations hold
-* when the supply moves: TERM_G's PMOS sees VGB less a fraction of VGBS, and TERM_D's sees the
-* drop of VGBS's current copy across its string.
+* Trim DACs. Neither span follows VDD, so the trimmed terminations hold when the supply moves:
+* TERM_G's PMOS sees VGB less a fraction of VGBS, and TERM_D's sees a fraction of the drop from
+* VDD to the string's end, which the bias block's follower holds under VDD.
 .subckt trim_dacs code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
 + code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctlg ctld vgbs dsink vdd vss
 
@@ -28,7 +28,7 @@ Xdec vgb vdd vss decap
 XRg vgbs dacg_top vss rppd w=9e-6 l={dac_gate_offset}
 Xdacg code_g0 code_g1 code_g2 code_g3 code_g4 code_g5 ctlg vss dacg_top vdd vss dac6n
 
-* drain DAC: 72 string units from VDD to code 63, 64 more down to the sink
+* drain DAC: 72 string units from VDD to code 63, 64 more down to the follower
 XRd vdd dacd_hi vss rppd w=9e-6 l={dac_drain_offset}
 Xdacd code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctld dacd_hi dsink vdd vss dac6
 .ends trim_dacs

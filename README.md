@@ -7,17 +7,17 @@ zandla is a three-stage distributed low-noise amplifier for IHP SG13G2, designed
 ```
       DC block, 1 nF (off core)                    VGB (200 pF) <-- BIAS <-- IREF
  RFIN --||-- Lg/2 -+- Lg -+- Lg -+- 0.85 Lg -- TERM_G ---+
-                  CELL1  CELL2  CELL3             ^ DAC_G (VGB + 0.05 (VDD - VGB) .. VDD)
+                  CELL1  CELL2  CELL3             ^ DAC_G (0.4 VGBS .. 0)
  VDD -- CHOKE --+  |      |      |                |
  VDD -- TERM_D -+- 0.85 Ld -+- Ld -+- Ld -+- Ld/2 --||-- RFOUT
-          ^ DAC_D (0.35 VDD .. VDD)                 DC block, 68 pF (off core)
+          ^ DAC_D (VDD - span .. VDD)               DC block, 68 pF (off core)
           +---- code_d, code_g <-- TERM_CAL <-- cmp <-- CMP_SA <-- CAL_MUX <-- RG, REFG, RD, REFD
                                       ^ CLK, RST_N
 ```
 
 Each cell is a cascoded common-source sg13_lv pair at 3.5 mA, 35 fingers of 8 um each (280 um), biased by a low-voltage cascode mirror whose reference is one finger of the same 8 um (1:35 from IREF). The specification's method names a gm/ID of about 15 S/V; at 3.5 mA that would take about 700 um of width and 1.3 pF at each gate, which would put the gate line's cutoff near 5 GHz. The input device is 280 um instead and runs at a gm/ID of 11.0 to 13.0 S/V over the corners (bias bench, `gm_id`, in the CI run named under Results), which buys the 10 GHz band with the gain's margin. The input and the cascode are on the kit's RF model (rfmode = 1), so the extracted fingers carry their gate resistance; each cell's gate in spice/da_core.spice adds the 0.85 ohm by which the drawn gate (2.82 ohm at the high sheet and contact corner, by hand from its bar, strap and contacts) exceeds what the model gives Magic's 35 fingers, and 162 fF of gate and 43 fF of drain capacitance that the extraction drops (tools/gate_load.py). The input wave travels down the gate line and dies in TERM_G. Each cell's drain current joins the forward wave on the drain line, which reaches RFOUT in phase, while the backward wave dies in TERM_D. The lines are lumped 1.7 nH sections with Q = 10 at 5 GHz and sit outside the drawn core with the choke, the port DC blocks and the decoupling.
 
-Each termination is 16 rppd units in parallel with 16 triode units (an NMOS in its own p-well for TERM_G, a PMOS for TERM_D). A four-unit replica of each, centred on the potential of its termination's line end, is compared with a bench reference by a StrongARM comparator. The gate replica is read across 25 mV, since the gate NMOS runs in subthreshold at ss_cold, and its current is 1.6% over the value that balances 200 ohm, which centres the search's last step on 50 ohm. TERM_CAL waits 128 clock cycles after reset for VGB, then runs a 6-bit SAR search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean, so the comparator's offset cancels.
+Each termination is 16 rppd units in parallel with 16 triode PMOS units (in an n-well at VGB for TERM_G, at VDD for TERM_D). Neither DAC's span follows VDD, so the trimmed terminations hold when the supply moves: DAC_G's string hangs from VGBS to ground, so TERM_G's drive is a fraction of VGB, and DAC_D's string hangs from VDD to a follower that the bias block holds a fixed drop under VDD. A four-unit replica of each, centred on the potential of its termination's line end, is compared with a bench reference by a StrongARM comparator. The gate replica is read across 25 mV, since the gate PMOS runs in weak inversion at ss_cold, and its current is 0.8% over the value that balances 200 ohm, which centres the search's last step on 50 ohm. TERM_CAL raises FAIL when a pair of searches ends on one rail or more than 55 codes apart. TERM_CAL waits 128 clock cycles after reset for VGB, then runs a 6-bit SAR search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean, so the comparator's offset cancels.
 
 ## Results
 
@@ -122,7 +122,7 @@ The datasheet (doc/datasheet.md) gives the figures a designer needs to place zan
 | iref | in | 100 uA reference current into the pin |
 | vgb | out | gate bias, for observation and for the trim references |
 | refg | in | gate trim reference, VGB + 12.5 mV (no current) |
-| rg | in | gate replica: 127 uA forced into it |
+| rg | in | gate replica: 126 uA forced into it |
 | rr | in | gate replica return, held at VGB - 12.5 mV |
 | refd | in | drain trim reference, VDD - 35 mV (no current) |
 | rd | in | drain replica: 250 uA drawn out of it |
@@ -141,7 +141,7 @@ The project needs, on PATH: ngspice 45 with d_cosim, xschem, Magic, KLayout, net
 On a fresh machine these two commands do all set-up (a Python venv under build/ with cocotb, the xschem netlists, the layouts of the drawn leaves, the Verilator library and the behavioural model):
 
     make signoff    # the main job: every configuration in signoff/, at every corner
-    make test       # the pytest suite, TERM_CAL's cocotb bench and reset test in Icarus, and term_gate's KLayout LVS
+    make test       # the pytest suite, and TERM_CAL's cocotb bench and reset test in Icarus
 
 `signoff sim signoff/zandla.toml rf --corner tt` runs one bench at one corner while designing. `.ci/run` is what CI runs: it installs what is missing, then both commands.
 
@@ -160,8 +160,8 @@ Outside CI:
 
 | folder | contents |
 |---|---|
-| cells | xschem leaves: da_cell, term_gate, term_drain, bias, dac6, cmp_sa, cal_mux, decap |
-| layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators with their shared drawing procedures, the GDS marker step, term_gate's netlist with its isolbox, the reader of KLayout's LVS report, and the configurations of the gain cell's rc run |
+| cells | xschem leaves: da_cell, term_gate, term_drain, bias, dac6, dac6n, cmp_sa, cal_mux, decap |
+| layout | Magic scripts of the drawn leaves (da_cell, term_gate, term_drain) on the kit's device generators with their shared drawing procedures, the GDS marker step, and the configurations of the gain cell's rc run |
 | spice | hand-written levels above the leaves: lines, da_core, zandla, the co-simulated logic's bridges |
 | rtl, tb | TERM_CAL in SystemVerilog, its d_cosim wrapper, its Icarus test and its cocotb bench (tb/cocotb) |
 | flow | TERM_CAL's OpenROAD flow configuration, constraints, timing script and sign-off bench script |

@@ -6,9 +6,9 @@ zandla is a three-stage distributed low-noise amplifier for IHP SG13G2 with 50 o
 
 The input wave runs down a gate line of lumped inductors and dies in TERM_G at its far end. Three gain cells hang on the line, each a cascoded common-source pair of sg13_lv devices on the kit's RF model (280 um of input width in 35 fingers of 8 um, at 3.5 mA). Their drain currents add on the drain line in phase with the forward wave, which reaches RFOUT, while the backward wave dies in TERM_D. The cells' current comes through a 1 uH choke from VDD. A cascode mirror in the bias block sets each cell to 35 times IREF and holds the gate line at VGB, which a 200 pF capacitor decouples.
 
-Each termination is 16 rppd units in parallel with 16 triode units, whose gate voltage sets the conductance. A six-bit DAC drives each gate (DAC_G from VGB + 0.05 (VDD - VGB) up to VDD, DAC_D from 0.35 VDD up to VDD). A four-unit replica of each termination, biased at its line end's potential, carries a current from the user's reference pins, and a StrongARM comparator compares its voltage with a reference. After reset TERM_CAL waits 128 clock cycles for VGB to settle, then runs a six-bit successive-approximation search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean of the two answers, so the comparator's offset cancels. DONE then rises and the codes stay until the next reset. Before the trim, reset leaves TERM_G at code 0 and TERM_D at code 63.
+Each termination is 16 rppd units in parallel with 16 triode PMOS units, whose gate voltage sets the conductance. A six-bit DAC drives each gate. DAC_G's string hangs from VGBS, the bias block's copy of VGB, to ground, and code 0 sits at 0.4 VGBS, where TERM_G's PMOS is off. DAC_D's string hangs from VDD to a follower that the bias block holds a fixed drop under VDD, and code 63 sits 73/136 of that drop under VDD. Neither span follows VDD, so a supply that moves after the trim leaves the terminations in place. A four-unit replica of each termination, biased at its line end's potential, carries a current from the user's reference pins, and a StrongARM comparator compares its voltage with a reference. After reset TERM_CAL waits 128 clock cycles for VGB to settle, then runs a six-bit successive-approximation search on each replica twice, once with the comparator's inputs swapped, and loads the rounded mean of the two answers, so the comparator's offset cancels. DONE then rises and the codes stay until the next reset. Before the trim, reset leaves TERM_G at code 0 and TERM_D at code 63.
 
-The gain cells and both terminations with their replicas are drawn in Magic and signed off extracted. signoff runs DRC and parasitic extraction on all three and LVS on the gain cell and TERM_D. It stops at TERM_G's isolbox, so the kit's KLayout LVS deck matches TERM_G instead (`make lvs-term-gate`). The bias block, the DACs, the comparator and its multiplexer and the decoupling are schematics. TERM_CAL is synthesised, placed and routed by the stock OpenROAD flow at a 50 MHz clock (its picture is doc/term_cal_flow.png, its slack is in the README's results). The lines and the choke are lumped inductors (1.7 nH sections with Q = 10 at 5 GHz) and are not drawn.
+The gain cells and both terminations with their replicas are drawn in Magic and signed off extracted. signoff runs DRC, LVS and parasitic extraction on all three. The bias block, the DACs, the comparator and its multiplexer and the decoupling are schematics. TERM_CAL is synthesised, placed and routed by the stock OpenROAD flow at a 50 MHz clock (its picture is doc/term_cal_flow.png, its slack is in the README's results). The lines and the choke are lumped inductors (1.7 nH sections with Q = 10 at 5 GHz) and are not drawn.
 
 The extraction is capacitance only. Two things it leaves out are put back above the leaf, in spice/da_core.spice. The gate resistance: the drawn gate is 2.33 ohm from the pin to the channel (2.82 ohm at the high sheet and contact corner), by hand from its Metal1 and Metal2 bar, the strap bars along the finger ends, 70 poly contacts and the salicided poly; the RF model gives Magic's 35 fingers 1.97 ohm, so each cell's gate takes 0.85 ohm more. The gate capacitance: signoff gives the extracted fingers the kit's pre_layout = 0, which drops the gate overlap, and Magic puts back only each stripe's coupling to the gate. One finger compared both ways (tools/gate_load.py at tt) gives 162 fF that each cell's gate lacks and 43 fF at its drain, which every figure below carries. The bound bench brackets this estimate: every finger at pre_layout = 1 (the kit's whole overlap on top of Magic's coupling, so the stripes' share counts twice) is the upper bound, the extraction with no estimate the lower one.
 
@@ -23,7 +23,7 @@ The extraction is capacitance only. Two things it leaves out are put back above 
 | iref | in | 100 uA into the pin |
 | vgb | out | gate bias, for the trim references and for observation |
 | refg | in | gate trim reference, VGB + 12.5 mV, no current |
-| rg | in | gate replica, 127 uA forced into it |
+| rg | in | gate replica, 126 uA forced into it |
 | rr | in | gate replica return, held at VGB - 12.5 mV |
 | refd | in | drain trim reference, VDD - 35 mV, no current |
 | rd | in | drain replica, 250 uA drawn out of it |
@@ -39,7 +39,7 @@ The DC levels are rf's operating point after the trim (RFIN is VGB, RFOUT is VDD
 
 Both RF ports carry DC, so each needs a coupling capacitor: 1 nF or more at RFIN and 68 pF at RFOUT, as the benches use. Below the band VGB is no AC ground: under the bias loop's crossover (6.7 to 16 MHz, bias bench) the loop holds it at 41 to 69 ohm (the model bench's fit of VGB), and its 200 pF grounds it only above about 30 MHz, so the gate line ends in about 100 ohm there. With 1 nF at both ports this lifted S21 1.5 to 1.7 dB above its 2 GHz value between 12 and 24 MHz (held-code runs at the four corners while the coupling was chosen, doc/failures.md). The 68 pF at RFOUT rolls the gain off below the band with the 1 uH choke and removes the peak: below 100 MHz S21 now rises at most 0.44 dB above its 2 GHz value. A larger output capacitor brings the peak back. The usable low edge is in the table below: S11 stays at -10 dB or better from 30 to 42 MHz up, and S21 within 0.75 dB of its band's centre from 21 to 23 MHz up. The line inductors, the choke and their padding capacitors are part of the netlist but not of the drawn core, and the figures below hold for the values in spice/lines.spice.
 
-The references set the trimmed terminations directly. RR and RT carry the replica currents, so they must come from stiff sources, and every 1 mV of error at RR, RT, REFG or REFD moves TERM_G by about 4% or TERM_D by about 2%. The replica currents scale the terminations in proportion, so 1% of error in the 127 uA or the 250 uA moves its termination by 1%. The drain references sit 10 mV below VDD for the drop of the cells' current (10.2 mA through the choke at tt) in the choke's 1 ohm. A choke of another resistance needs RT and REFD moved by its drop.
+The references set the trimmed terminations directly. RR and RT carry the replica currents, so they must come from stiff sources, and every 1 mV of error at RR, RT, REFG or REFD moves TERM_G by about 4% or TERM_D by about 2%. The replica currents scale the terminations in proportion, so 1% of error in the 126 uA or the 250 uA moves its termination by 1%. The drain references sit 10 mV below VDD for the drop of the cells' current (10.2 mA through the choke at tt) in the choke's 1 ohm. A choke of another resistance needs RT and REFD moved by its drop.
 
 The clock must run while the trim does, about 3.6 us from reset. It can stop once DONE is high. VCAS lowers the gain as it falls below VDD (Gain control, below). The trim from reset is simulated with VCAS at VDD, and the searches by operating points also with VCAS at the 6-dB point.
 
