@@ -26,8 +26,9 @@ module term_cal #(
     localparam logic [5:0] FIRST_TRIAL = 6'b100000;
     localparam logic [5:0] TOP_CODE = 6'd63;
 
-    // A stuck comparator parts a pair by 63 codes, and 3 mV of offset parts one by 47 at most on the
-    // search bench's replica curves at any target, so we flag a pair more than 55 apart.
+    // A stuck comparator parts a pair by 63 codes, and 3 mV of offset parts a good one by 38 at most on
+    // the search bench's replica curves at any target (47 on the earlier NMOS gate termination's), so we
+    // flag a pair more than 55 apart.
     localparam logic [5:0] SPREAD_LIMIT = 6'd55;
 
     typedef enum logic [1:0] {

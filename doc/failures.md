@@ -161,7 +161,7 @@ Fix: every group of the drain DAC has transmission gates, since all its taps are
 ## Failure flag limit on a good pair
 The first limit on the distance between a pair's two answers was 47 codes, between a stuck comparator (63) and an estimate of about 30 for the worst good pair with 3 mV of offset. The logic bench's model replayed on the search bench's replica curves (tb/cocotb/balance_curves.py) with the balance moved to every code gave 47 at ss_cold: TERM_G balanced at code 43.5 with -3 mV of offset ends one search on code 0 and the other on 47, so the limit sat on a good pair with no margin.
 Cause: below code 30 the gate replica's curve at ss_cold is flat within 0.15 mV, and an offset carries a search across the whole flat stretch.
-Fix: TERM_CAL flags a pair more than 55 codes apart, 8 codes from both cases, and the cocotb bench checks pairs 55 and 56 codes apart. The curves were written again from the PMOS gate termination and the new DACs (search bench at the four corners on the working tree of commit e85e18c), and the logic bench keeps every good pair unflagged on them.
+Fix: TERM_CAL flags a pair more than 55 codes apart, 8 codes from both cases, and the cocotb bench checks pairs 55 and 56 codes apart. The curves were written again from the PMOS gate termination and the new DACs (search bench at the four corners on the working tree of commit e85e18c), and the logic bench keeps every good pair unflagged on them. On these curves the worst good pair is 38 codes apart (ff_cold gate, balance at code 25, -3 mV).
 
 ## rf's trim transient at tt
 `signoff sim signoff/zandla.toml rf --corner tt --samples 0` stops at 2.879 us with "Timestep too small" at TERM_G's isolbox diode (xg.xd1.xdpwdnw), on commit 9a5b536 and with the fail pin alike, so rf gives no figures at tt on this machine. CI passed the same bench on commit 927fe9c. With the comparator held high (planted fault comparator_stuck) the same transient runs through.
