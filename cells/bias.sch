@@ -351,8 +351,8 @@ C {devices/lab_pin.sym} 1900 -410 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1900 -350 0 0 {name=l106 lab=g_ref}
 C {sg13g2_pr/cap_cmim.sym} 2040 -380 0 0 {name=C2
 model=cap_cmim
-w=58e-6
-l=58e-6
+w=116e-6
+l=116e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 -410 0 0 {name=l107 lab=vdd}
