@@ -163,7 +163,7 @@ The signed-off IP was read again for what its simulations leave out: the gain ce
    * - TERM_CAL never reported a failed trim. A comparator stuck at either level ends the direct and swapped searches on opposite rails, an open or shorted replica or a reference beyond the DAC's span ends both on one rail, and in each case a code was loaded and DONE rose as usual.
      - a part out of specification with DONE high
      - TERM_CAL has a fail output, the pin FAIL, high with DONE when both searches of a pair end on the same rail or more than 55 codes apart. rf prints it after the trim as trim_fail, and the trim_fail rows hold it at 0 at every corner and mismatch sample. The datasheet says what the user does with a failure.
-     - logic bench: cocotb cases that must raise FAIL (comparator stuck at 0 and at 1, each replica open and shorted, each reference beyond its end of the span) and the cases below that must not; trim_fail and trim_fail_mismatch; planted fault comparator_stuck (outp of the comparator's latch held high), caught by trim_fail. `signoff sim signoff/zandla.toml rf` on commit c5fa009 gives trim_fail 0 at ss_cold (codes 48 and 11) and ff_cold (14 and 37), and with the fault planted at tt codes 32 and 32, TERM_G -38.2%, TERM_D +10.2%, 1.10 dB of ripple and trim_fail 1.
+     - logic bench: cocotb cases that must raise FAIL (comparator stuck at 0 and at 1, each replica open and shorted, each reference beyond its end of the span) and the cases below that must not; trim_fail and trim_fail_mismatch; planted fault comparator_stuck (outp of the comparator's latch held high), caught by trim_decisions on the trim bench (7 wrong answers at tt), since in the CI run of commit a19e8fc the whole IP's trim transient with the latch pinned lost its operating point at ss_cold and gave trim_fail no value there. `signoff sim signoff/zandla.toml rf` on commit c5fa009 gives trim_fail 0 at ss_cold (codes 48 and 11) and ff_cold (14 and 37), and with the fault planted at tt codes 32 and 32, TERM_G -38.2%, TERM_D +10.2%, 1.10 dB of ripple and trim_fail 1.
    * - The flow timed cmp 4 ns after the rising clock edge, but the StrongARM strobes while the clock is low, so cmp changes after the falling edge and its decision time was never part of the slack.
      - signed-off slack overstated
      - flow/constraint.sdc times cmp from the falling edge with a maximum delay of 6.0 ns, the time after which benches/trim.sp checks every answer, and tests/test_cmp_timing.py holds the two equal. The trim bench's worst decision time is 4.275 ns at ss_cold (`signoff sim signoff/zandla.toml trim --corner ss_cold` with the bench of commit 9a5b536), so the figure has 1.7 ns of margin. The flow on commit 6c7eb84 gives a setup slack of 1.067 ns at the slow corner and 2.801 ns at the fast one, hold 0.371 and 0.092 ns.

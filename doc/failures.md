@@ -166,3 +166,12 @@ Fix: TERM_CAL flags a pair more than 55 codes apart, 8 codes from both cases, an
 ## rf's trim transient at tt
 `signoff sim signoff/zandla.toml rf --corner tt --samples 0` stops at 2.879 us with "Timestep too small" at TERM_G's isolbox diode (xg.xd1.xdpwdnw), on commit 9a5b536 and with the fail pin alike, so rf gives no figures at tt on this machine. CI passed the same bench on commit 927fe9c. With the comparator held high (planted fault comparator_stuck) the same transient runs through.
 No fix at the time. The isolbox has since gone with TERM_G's NMOS (see the supply-following terminations above).
+
+## A pinned comparator's whole-IP run
+In the CI run of commit a19e8fc the planted fault comparator_stuck was judged on trim_fail, which only rf gives, and rf's trim transient with the latch pinned lost its operating point at ss_cold (source stepping failed). A run that gives no value is no catch, so the fault counted as missed, and the four rf runs took most of that run's 41 minutes of faults.
+Fix: the fault is judged on the trim bench's trim_decisions row, which the pinned latch misses with 7 wrong answers at tt (trim bench with the patch applied to a copy of commit 75d5049). rf still reads trim_fail = 1 on it at tt.
+
+## DAC settling at ff_cold in the whole run
+The same CI run gave trim_dac_settled 0.2513 LSB at ff_cold against 0.25. The drain DAC held its code while the gate DAC stepped from 41 to 8 and back to 40, and the step moved the drain string's end through the VGBS loop, the mirror and the follower's gate, whose 5 pF settled in 35 ns.
+Fix: the follower's gate has 20 pF. The trim bench gives 0.19 LSB at ff_cold and at ss_hot (commit 75d5049).
+
