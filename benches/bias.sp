@@ -1,39 +1,36 @@
-zandla bias bench: mirror loop gain, cell currents against 35 IREF, VGBS against VGB
+zandla bias bench: mirror and VGBS loop gains, cell currents against 35 IREF, VGBS against VGB
 .include spice/zandla.spice
+.include benches/bench_common.spice
 .option method=gear reltol=1e-4
 
-Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Vdd vdd_s 0 {vdd}
+Vs1 s1 0 0
+Vs2 s2 0 0
 
-* loop broken between VGB and the reference's gate, where VGB's source
-* impedance (200 pF) is far below the gate's load
+* loops broken by series sources at gates that load a large capacitor little: the mirror's
+* between VGB (200 pF) and the reference's gate, the VGBS servo's between VGBS (40 pF) and
+* M11's gate. Each run drives one of them.
 Vinj vgr vgb dc 0 ac 1
-Xbias iref vgb vgr vgbs dsink vdd 0 bias
-Xdec vgb vdd 0 decap
+Vinjs vgbs_sense vgbs dc 0 ac 0
 
-* the load on VGB: gate line, cells, TERM_G and the input port's DC block
+* the analog part as zandla_analog builds it, both DACs at code 32, the comparator idle
 Xgl rfin g1 g2 g3 gend gate_line
+Xdl dend dl1 dl2 dl3 rfout 0 drain_line
+Xch vdd dend choke
+Vd1 d1 dl1 0
+Vd2 d2 dl2 0
+Vd3 d3 dl3 0
 Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd 0 da_core
-Cb1 rfin p1 1n
-Rs1 p1 0 50
-Vcas vcas_s 0 {vdd}
-Rcas vcas_s vcas 1k
-Vd1 d1 0 {vdd}
-Vd2 d2 0 {vdd}
-Vd3 d3 0 {vdd}
-Rdend dend vdd 50
-Vctlg ctlg 0 {0.8*vdd}
-Vctld ctld 0 {0.6*vdd}
-Rrg rg vgb 200
-Rrr rr vgb 200
-Rrt rt vdd 200
-Rrd rd vdd 200
-
-* both DAC strings, at code 0
-Xdacs 0 0 0 0 0 0 0 0 0 0 0 0 ctlg_dac ctld_dac vgbs dsink vdd 0 trim_dacs
+Xbias iref vgb vgr vgbs vgbs_sense dsink vdd 0 bias
+Xdec vgb vdd 0 decap
+Vmsb msb 0 {vdd}
+Xdacs 0 0 0 0 0 msb 0 0 0 0 0 msb ctlg ctld vgbs dsink vdd 0 trim_dacs
+Xmux rg refg rd refd 0 0 cmp_p cmp_n vdd 0 cal_mux
+Xcmp cmp_p cmp_n 0 0 cmp cmp_b vdd 0 cmp_sa
 
 .control
 set num_threads=1
+save v(vdd) v(vgb) v(vgr) v(vgbs) v(vgbs_sense) v(g1) v(iref) v(xbias.ar) i(Vd1) i(Vd2) i(Vd3)
 tran 1n 1u
 meas tran i1 find i(Vd1) at=1u
 meas tran i2 find i(Vd2) at=1u
@@ -52,6 +49,8 @@ let iref_node_v = vx
 meas tran va find v(xbias.ar) at=1u
 let cas_vds_mv = 1e3*(vx-va)
 print mirror_err_pct cell_ma vgbs_mv iref_room_mv iref_node_v cas_vds_mv
+
+* mirror loop
 ac dec 40 1k 10g
 
 * gm/ID of the input device, from one cell's own gate and drain at 10 kHz. It needs
@@ -70,6 +69,19 @@ meas ac f_cross when tm=0 cross=last
 meas ac phase find tp at=$&f_cross
 let phase_margin_deg = 180+phase
 print phase_margin_deg
+
+* VGBS loop
+alter @vinj[acmag] = 0
+alter @vinjs[acmag] = 1
+ac dec 40 1k 10g
+let ts = -v(vgbs)/v(vgbs_sense)
+let tsm = db(ts)
+let tsp = 180*cph(ts)/pi
+meas ac vgbs_f_cross when tsm=0 cross=last
+meas ac vgbs_phase find tsp at=$&vgbs_f_cross
+let vgbs_phase_margin_deg = 180+vgbs_phase
+let vgbs_crossover_mhz = vgbs_f_cross/1e6
+print vgbs_phase_margin_deg vgbs_crossover_mhz
 rusage totalcputime
 .endc
 .end

@@ -29,7 +29,7 @@ Xdut rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd clk rst_n done fail za
 * the bias block alone, for its VGB
 Vdd2 vdd2 0 pwl(0 0 200n {vdd})
 Iref2 vdd2 iref2 100u
-Xbias2 iref2 vgb2 vgb2 vgbs2 dsink2 vdd2 0 bias
+Xbias2 iref2 vgb2 vgb2 vgbs2 vgbs2 dsink2 vdd2 0 bias
 Xdec2 vgb2 vdd2 0 decap
 
 .control

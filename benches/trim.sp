@@ -4,7 +4,7 @@
 .include spice/zandla.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xbias iref vgb vgb vgbs dsink vdd 0 bias
+Xbias iref vgb vgb vgbs vgbs dsink vdd 0 bias
 Xdec vgb vdd 0 decap
 
 * clock and comparator enable

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -480 -420 0 1 {name=p1 lab=iref}
 C {devices/iopin.sym} -480 -390 0 1 {name=p2 lab=vgb}
 C {devices/iopin.sym} -480 -360 0 1 {name=p3 lab=vgr}
 C {devices/iopin.sym} -480 -330 0 1 {name=p4 lab=vgbs}
+C {devices/iopin.sym} -480 -345 0 1 {name=p8 lab=vgbs_sense}
 C {devices/iopin.sym} -480 -315 0 1 {name=p7 lab=dsink}
 C {devices/iopin.sym} -480 -300 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -480 -270 0 1 {name=p6 lab=vss}
@@ -123,7 +124,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -90 0 1 {name=l33 lab=pair_ref}
-C {devices/lab_pin.sym} 540 -60 0 0 {name=l34 lab=vgbs}
+C {devices/lab_pin.sym} 540 -60 0 0 {name=l34 lab=vgbs_sense}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 580 -60 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=M12

@@ -10,7 +10,7 @@ Xgl rfin g1 g2 g3 gend gate_line
 Xdl dend d1 d2 d3 rfout vss drain_line
 Xch vdd dend choke
 Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd vss da_core
-Xbias iref vgb vgb vgbs dsink vdd vss bias
+Xbias iref vgb vgb vgbs vgbs dsink vdd vss bias
 Xdec vgb vdd vss decap
 .ends zandla_amp
 
