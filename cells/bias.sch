@@ -240,15 +240,16 @@ C {devices/lab_pin.sym} 1140 -90 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l70 lab=sense_out}
 C {devices/lab_pin.sym} 1140 -30 0 1 {name=l71 lab=mirror_gate}
 C {devices/lab_pin.sym} 1140 -60 0 1 {name=l72 lab=vdd}
-T {dominant pole of the VGBS loop} 700 60 0 0 0.2 0.2 {}
+T {VGBS loop's Miller capacitor: splits the poles
+of sense_out and the string's 40 pF} 700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -80 0 0 {name=C1
 model=cap_cmim
-w=50e-6
-l=50e-6
+w=52e-6
+l=52e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -110 0 0 {name=l73 lab=sense_out}
-C {devices/lab_pin.sym} 840 -50 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 840 -50 0 0 {name=l74 lab=vgbs}
 T {start-up: pulls VGB up until 5 um
 at VGB outruns the pull-up} 1300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=M19

@@ -172,3 +172,7 @@ The signed-off IP was read again for what its simulations leave out: the gain ce
      - false failures
      - One search on a rail raises nothing. A stuck comparator parts a pair by 63 codes, and 3 mV of offset parts one by at most 47 on the search bench's replica curves with the balance moved to every code, 30 at each corner's own balance (the logic bench's model replayed on tb/cocotb/balance_curves.py in 0.25 mV steps), so the limit of 55 leaves 8 codes each way. The datasheet states that a reference error which moves the code within the span raises nothing. The replicas' MOS-off end still sits within 3 mV of some targets at ff_cold, which is analog work outside TERM_CAL.
      - logic bench: the four corners' curves at their own balance with offsets to 3 mV in 0.25 mV steps and moved to every code from 1.5 to 62.5 with -3, 0 and +3 mV, FAIL low after each of 844 trims; pairs 55 codes apart (low) and 56 (high).
+   * - The VGBS servo had two low poles, sense_out and VGBS's 40 pF, so 2.4 to 15.3 deg of margin, and VGBS rang through the trim.
+     - trim codes off
+     - sense_out's capacitor moved across M17, as a Miller capacitor.
+     - vgbs_loop, vgbs_loop_crossings, vgbs_during_trim.

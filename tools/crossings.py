@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = ["ss_cold", "ff_hot_low", "ff_hot_high", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 RUNS = [
-    ("crossings/zandla_crossings.toml", "bias", "bias mirror and follower loop"),
+    ("crossings/zandla_crossings.toml", "bias", "bias mirror and VGBS loops"),
     ("crossings/zandla_crossings.toml", "trim", "DACs, multiplexer and comparator"),
     ("crossings/zandla_crossings.toml", "search", "trim searches and terminations, whole IP"),
     ("crossings/zandla_core_crossings.toml", "cell_gm", "gain cell"),

@@ -175,3 +175,8 @@ Fix: the fault is judged on the trim bench's trim_decisions row, which the pinne
 The same CI run gave trim_dac_settled 0.2513 LSB at ff_cold against 0.25. The drain DAC held its code while the gate DAC stepped from 41 to 8 and back to 40, and the step moved the drain string's end through the VGBS loop, the mirror and the follower's gate, whose 5 pF settled in 35 ns.
 Fix: the follower's gate has 20 pF. The trim bench gives 0.19 LSB at ff_cold and at ss_hot (commit 75d5049).
 
+
+## VGBS loop without a dominant pole
+The servo that holds VGBS at VGB (M11 to M17 in the bias block) had two low poles of similar size: sense_out, the high-impedance output of the M13 to M16 stage with 3.75 pF to ground, and VGBS itself, with 40 pF against the gate DAC's string of about 5 kohm. Opened at M11's gate under the whole analog part's load, the loop gave 9.3 deg of phase margin at tt, 4.3 at ss_cold, 15.3 at ss_hot and 2.4 at ff_cold, crossing over at 1.1 to 2.3 MHz (bias bench on commit a61b9ef). It rang at about 1.5 MHz after every start. At ff_cold VGBS departed up to 139 mV from its final value between the first decision and DONE, and the trim loaded codes 28 and 40 (startup bench of the fix with that commit's bias block, by hand on the CI deck). After a 10 ns supply ramp with no trim, VGBS still moved 2.3 mV peak to peak 18 us later.
+Tried: sense_out's capacitor to ground at 150 x 150 um (34 pF) gave 47 to 72 deg over the crossings of 1.08 and 1.32 V with -40 and 85 C at tt, ss and ff, and 200 x 200 um 60 to 79 deg. sense_out then slewed on the pair's 4 uA, and 2.5 us after a 200 ns supply ramp VGBS was still 33 mV (150 um) and 434 mV (200 um) from its value at tt, while the first decision falls at 2.67 us.
+Fix: the capacitor, now 52 x 52 um (about 4 pF), sits across M17 from sense_out to VGBS. As a Miller capacitor it makes sense_out dominant and moves VGBS's pole out to about M17's transconductance over 40 pF. The margin is 64.5 to 73.1 deg at the four corners and 64.2 to 73.2 deg over the crossings (rows vgbs_loop and vgbs_loop_crossings). VGBS is within 0.12 mV of its value 2.5 us after a 200 ns ramp at every corner (the bias bench's circuit with a supply ramp, by hand), moves 0.19 to 0.29 mV during the trim (row vgbs_during_trim), and the trim loads the settled balance's codes within one (ff_cold 29 and 44). The trim bench's DAC error, which at ff_cold came from the gate DAC's steps moving the drain string's end through this loop, fell there from 0.19 to 0.07 LSB, and is 0.14 to 0.15 LSB at ss_cold and ss_hot (bias, startup and trim benches on the working tree of commit a61b9ef).
