@@ -158,7 +158,7 @@ The signed-off IP was read again for what its simulations leave out: the gain ce
      - the datasheet.
    * - The RF model costs CPU: a trim transient about a third more, a held-code .ac about half more.
      - CI's time limit
-     - rf's trim transient takes the cells off the RF model (rfmode = 0), and the searches' DC runs do too; every small-signal, noise and tone figure is on the RF model. The startup bench trims on the RF model, and the two land on the same codes at every corner (tt 21 and 25, ss_cold 48 and 11, ss_hot 33 and 12, ff_cold 14 and 37, gate and drain). Mismatch samples run the forward transfer alone, and the bound bench and the reset codes' run drive port 1 alone. CI took 34 minutes 1 second on 8 cores, 12,628 CPU seconds of benches.
+     - rf's trim transient takes the cells off the RF model (rfmode = 0), and the searches' DC runs do too; every small-signal, noise and tone figure is on the RF model. The startup bench trims on the RF model, and the two land on the same codes at every corner (the datasheet's comparison). Mismatch samples run the forward transfer alone, and the bound bench and the reset codes' run drive port 1 alone. CI took 34 minutes 1 second on 8 cores, 12,628 CPU seconds of benches.
      - the datasheet's code comparison; bench CPU times and CI's wall time in the README.
    * - TERM_CAL never reported a failed trim. A comparator stuck at either level ends the direct and swapped searches on opposite rails, an open or shorted replica or a reference beyond the DAC's span ends both on one rail, and in each case a code was loaded and DONE rose as usual.
      - a part out of specification with DONE high

@@ -1,6 +1,6 @@
 # zandla
 
-zandla is a three-stage distributed low-noise amplifier for IHP SG13G2, designed at transistor level. It gives 9.0 to 10.4 dB of gain over the corners, flat from 100 MHz to 6 GHz with a ripple of 0.21 dB or less, with a 3-dB band past 10.4 GHz at 50 ohm on both ports, from a 1.2 V supply. Its core (the three gain cells and both terminations with their replicas) is drawn in Magic and signed off extracted, with the gain cells on the kit's RF model and the gate capacitance that the extraction leaves out carried as a load estimate. It is meant as the wideband front end of a cognitive-radio receiver. Its two line terminations trim themselves once after reset, against a reference from the bench, so the match and the low-band gain hold over process and temperature.
+zandla is a three-stage distributed low-noise amplifier for IHP SG13G2, designed at transistor level. It gives 9.2 to 10.6 dB of gain over the corners, flat from 100 MHz to 6 GHz with a ripple of 0.21 dB or less, with a 3-dB band past 10.4 GHz at 50 ohm on both ports, from a 1.2 V supply. Its core (the three gain cells and both terminations with their replicas) is drawn in Magic and signed off extracted, with the gain cells on the kit's RF model and the gate capacitance that the extraction leaves out carried as a load estimate. It is meant as the wideband front end of a cognitive-radio receiver. Its two line terminations trim themselves once after reset, against a reference from the bench, so the match and the low-band gain hold over process and temperature.
 
 ## Block diagram
 
@@ -24,53 +24,70 @@ Each termination is 16 rppd units in parallel with 16 triode PMOS units (in an n
 The binding rows are judged on the extracted core with the lines, at the corners of the specification: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, slow models) and ff_cold (1.32 V, -40 C, fast models). The crossings beyond them (fast and hot at both supplies, each process against the opposite passives) are in doc/crossings.md: every row that those runs judge holds there except cell_gm, the project's own row on one gain cell, which gives 37.8 mS against 38 at fast and hot (doc/failures.md, with the whole IP's bound figures at that crossing).
 
 <!-- results: written by tools/results_table.py -->
-From CI run (.ci/run on a clean clone) of commit 927fe9c, 2026-12-24. The drawn leaves are their extraction, every other block its schematic.
+From CI run (.ci/run on a clean clone) of commit 9eaaa3d, 2026-12-25. The drawn leaves are their extraction, every other block its schematic.
 
 | row | what | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
-| gain_2g | S21 at 2 GHz | at least 7 dB | 9.589 | 8.9739 | ss_hot | met on the schematic |
-| bandwidth | 3-dB bandwidth, from the mean S21 over 0.1 to 6 GHz | at least 7 GHz | 10.66 | 10.495 | ff_cold | met on the schematic |
-| input_match | worst S11 from 0.1 to 6 GHz, after calibration | at most -10 dB | -15.38 | -15.193 | ss_cold | met on the schematic |
-| noise_figure | noise figure at 3 GHz, from .noise | at most 5.5 dB | 3.767 | 4.3385 | ss_hot | met on the schematic |
-| ripple | half the peak-to-peak S21 from 0.1 to 6 GHz, after calibration | at most 0.75 dB | 0.1691 | 0.20139 | ss_hot | met on the schematic |
-| ripple_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0.75 dB |  | 0.21383 | tt sample 6 | met on the schematic |
-| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm | 0.4461 | -1.2122 | ss_cold | met on the schematic |
-| power | supply power after the trim has finished | at most 16 mW | 13.9 | 13.898 | tt | met on the schematic |
-| stability | least Rollett stability factor K from 1 MHz to 20 GHz | at least 1 | 6.765 | 6.7653 | tt | met on the schematic |
-| bias_loop | phase margin of the bias mirror's follower loop | at least 45 deg | 115.5 | 102.76 | ff_cold | met on the schematic |
-| function_typ | 2 GHz tone gain after the trim logic has finished, from reset | at least 7 dB | 9.557 | 9.5569 | tt | met on the schematic |
-| function | the same at every corner | at least 7 dB | 9.557 | 8.9424 | ss_hot | met on the schematic |
-| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB | 0.06209 | 0.10449 | ss_hot | met on the schematic |
+| gain_2g | S21 at 2 GHz | at least 7 dB | 9.726 | 9.1872 | ss_hot | met on the schematic |
+| bandwidth | 3-dB bandwidth, from the mean S21 over 0.1 to 6 GHz | at least 7 GHz | 10.64 | 10.483 | ff_cold | met on the schematic |
+| input_match | worst S11 from 0.1 to 6 GHz, after calibration | at most -10 dB | -15.72 | -15.338 | ff_cold | met on the schematic |
+| noise_figure | noise figure at 3 GHz, from .noise | at most 5.5 dB | 3.855 | 4.4479 | ss_hot | met on the schematic |
+| ripple | half the peak-to-peak S21 from 0.1 to 6 GHz, after calibration | at most 0.75 dB | 0.1652 | 0.16523 | tt | met on the schematic |
+| ripple_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0.75 dB |  | 0.20348 | tt sample 3 | met on the schematic |
+| iip3 | two-tone IIP3 at 2 GHz, from the behavioural model fitted at the corner | at least -10 dBm | 1.24 | -0.54574 | ss_cold | met on the schematic |
+| power | supply power after the trim has finished | at most 16 mW | 13.26 | 13.262 | tt | met on the schematic |
+| stability | least Rollett stability factor K from 1 MHz to 20 GHz | at least 1 | 6.878 | 6.878 | tt | met on the schematic |
+| bias_loop | phase margin of the bias mirror's follower loop | at least 45 deg | 102.9 | 88.472 | ff_cold | met on the schematic |
+| vgbs_loop | phase margin of the amplifier loop that holds VGBS, the gate DAC's return, at VGB | at least 45 deg | 69.67 | 64.477 | ff_cold | met on the schematic |
+| function_typ | 2 GHz tone gain after the trim logic has finished, from reset | at least 7 dB | 9.695 | 9.6948 | tt | met on the schematic |
+| function | the same at every corner | at least 7 dB | 9.695 | 9.1487 | ss_hot | met on the schematic |
+| model_agreement | model S21 at 2 GHz against the transistor netlist, magnitude of the difference | at most 0.5 dB | 0.05979 | 0.077506 | ss_cold | met on the schematic |
 | logic_bench | failed checks of the self-checking bench and the reset test | at most 0 | 0 | 0 | tt | met |
-| flow_setup | worst setup slack over the slow and fast corners | at least 0 ns | 13.65 | 13.646 | tt | met |
-| flow_hold | worst hold slack over the slow and fast corners | at least 0 ns | 0.0917 | 0.0917 | tt | met |
+| flow_setup | worst setup slack over the slow and fast corners | at least 0 ns | 1.067 | 1.0675 | tt | met |
+| flow_hold | worst hold slack over the slow and fast corners | at least 0 ns | 0.0922 | 0.0922 | tt | met |
 | flow_violations | routing and DRC violations left by the flow | at most 0 | 0 | 0 | tt | met |
-| output_match | worst S22 from 0.1 to 6 GHz | at most -10 dB | -13.37 | -13.274 | ss_cold | met on the schematic (stretch) |
-| bandwidth_stretch | 3-dB bandwidth | at least 10 GHz | 10.66 | 10.495 | ff_cold | met on the schematic (stretch) |
-| term_gate_error | TERM_G's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | 0.479 | 1.7636 | ss_cold | met on the schematic |
-| term_drain_error | TERM_D's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | -0.5568 | -0.55684 | tt | met on the schematic |
-| term_gate_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -2.6482 | tt sample 6 | met on the schematic |
-| term_drain_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -0.67872 | tt sample 4 | met on the schematic |
-| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | 0.0238 | -0.066 | ff_cold | met on the schematic |
-| vgb_against_bias | VGB in the whole IP against the bias block alone | at least -5, at most 5 mV | 0.0573 | 0.0653 | ss_hot | met on the schematic |
-| mirror | worst cell current against 35 IREF | at most 5 % | 0.1878 | 1.1428 | ss_cold | met on the schematic |
-| mirror_fast_hot | the same with fast devices at 85 C, at both supply ends | at most 5 % |  | 0.52557 | ff_cold temp=85 vdd=1.32 | met on the schematic |
-| vgbs_tracking | the gate DAC's return (VGBS) against VGB | at least -5, at most 5 mV | 0.2624 | -1.4066 | ss_cold | met on the schematic |
-| trim_inputs_settled | each comparator input's distance from its settled value when the comparator fires | at most 100 uV | 24 | 42.671 | ss_cold | met on the schematic |
-| trim_dac_settled | worst DAC output error when the comparator fires, 30 ns after a code step | at most 0.25 LSB | 0.04398 | 0.063825 | ff_cold | met on the schematic |
+| output_match | worst S22 from 0.1 to 6 GHz | at most -10 dB | -13.33 | -13.276 | ss_cold | met on the schematic (stretch) |
+| bandwidth_stretch | 3-dB bandwidth | at least 10 GHz | 10.64 | 10.483 | ff_cold | met on the schematic (stretch) |
+| term_gate_error | TERM_G's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | -1.61 | -1.6097 | tt | met on the schematic |
+| term_drain_error | TERM_D's resistance after the trim against 50 ohm, from its conductance at 100 MHz | at least -4, at most 4 % | 0.06664 | -0.4419 | ss_cold | met on the schematic |
+| term_gate_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -2.4508 | tt sample 5 | met on the schematic |
+| term_drain_error_mismatch | the same with device mismatch, every sample trimmed from reset | at least -4, at most 4 % |  | -1.1843 | tt sample 3 | met on the schematic |
+| trim_fail | TERM_CAL's fail output after the trim from reset | at most 0 | 0 | 0 | tt | met on the schematic |
+| trim_fail_mismatch | the same with device mismatch, every sample trimmed from reset | at most 0 |  | 0 | tt sample 1 | met on the schematic |
+| vgb_at_first_decision | VGB at the first comparator decision against its final value, from a supply ramp with reset released at once | at least -2, at most 2 mV | -0.0046 | -0.0164 | ss_hot | met on the schematic |
+| vgb_against_bias | VGB in the whole IP against the bias block alone | at least -5, at most 5 mV | 0.0547 | 0.0633 | ss_hot | met on the schematic |
+| vgbs_during_trim | VGBS's largest departure from its settled value between the first comparator decision and DONE, from a supply ramp with reset released at once | at most 1 mV | 0.1883 | 0.28821 | ff_cold | met on the schematic |
+| mirror | worst cell current against 35 IREF | at most 5 % | 0.5855 | 1.4061 | ss_cold | met on the schematic |
+| mirror_fast_hot | the same with fast devices at 85 C, at both supply ends | at most 5 % |  | 0.33566 | ff_cold temp=85 vdd=1.08 | met on the schematic |
+| vgbs_loop_crossings | the VGBS loop's phase margin at both supply ends crossed with both temperature ends, for each MOS corner | at least 45 deg |  | 64.247 | ff_cold temp=-40 vdd=1.08 | met on the schematic |
+| vgbs_tracking | the gate DAC's feed (VGBS) against VGB | at least -5, at most 5 mV | -1.371 | -1.8002 | ss_hot | met on the schematic |
+| trim_inputs_settled | each comparator input's distance from its settled value when the comparator fires | at most 100 uV | 24 | 42.571 | ss_cold | met on the schematic |
+| trim_dac_settled | worst DAC output error when the comparator fires, 30 ns after a code step | at most 0.25 LSB | 0.07059 | 0.14683 | ss_hot | met on the schematic |
 | trim_decisions | wrong or unheld comparator answers over the bench's sequence of 0.3 mV inputs | at most 0 | 0 | 0 | tt | met on the schematic |
-| term_gate_search | TERM_G against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | 0.4961 | 1.8055 | ss_cold | met on the schematic |
-| term_drain_search | TERM_D against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | -0.499 | -1.4688 | ss_hot | met on the schematic |
-| term_gate_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | 1.8656 | ss_cold sample 1 | met on the schematic |
-| term_drain_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | -2.5162 | ss_cold sample 10 | met on the schematic |
-| bound_gain_2g | S21 at 2 GHz with every cell finger at pre_layout = 1, at the searched codes | at least 7 dB | 9.267 | 8.6668 | ss_hot | met on the schematic |
-| bound_bandwidth | 3-dB bandwidth with every cell finger at pre_layout = 1, at the searched codes | at least 7 GHz | 9.89 | 9.6238 | ff_cold | met on the schematic |
-| bound_input_match | worst S11 from 0.1 to 6 GHz with every cell finger at pre_layout = 1, at the searched codes | at most -10 dB | -15.36 | -15.174 | ss_cold | met on the schematic |
-| bound_ripple | gain ripple from 0.1 to 6 GHz with every cell finger at pre_layout = 1, at the searched codes | at most 0.75 dB | 0.4995 | 0.57841 | ss_cold | met on the schematic |
-| lower_bound_gain_2g | S21 at 2 GHz with the cells as extracted and no gate load estimate, at the searched codes | at least 7 dB | 9.932 | 9.289 | ss_hot | met on the schematic |
-| lower_bound_bandwidth | 3-dB bandwidth with the cells as extracted and no gate load estimate, at the searched codes | at least 7 GHz | 11.79 | 11.556 | ss_hot | met on the schematic |
-| lower_bound_input_match | worst S11 from 0.1 to 6 GHz with the cells as extracted and no gate load estimate | at most -10 dB | -13.47 | -12.318 | ss_hot | met on the schematic |
-| lower_bound_ripple | gain ripple from 0.1 to 6 GHz with the cells as extracted and no gate load estimate | at most 0.75 dB | 0.6278 | 0.64558 | ff_cold | met on the schematic |
+| term_gate_search | TERM_G against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | -0.5548 | -0.90572 | ss_hot | met on the schematic |
+| term_drain_search | TERM_D against 50 ohm at the code that a search by operating points finds | at least -4, at most 4 % | -0.609 | -0.609 | tt | met on the schematic |
+| term_gate_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | -1.4453 | ss_cold sample 9 | met on the schematic |
+| term_drain_search_mismatch | the same with device mismatch at the typical and both slow corners | at least -4, at most 4 % |  | -1.061 | ss_cold sample 1 | met on the schematic |
+| term_gate_supply_low | TERM_G against 50 ohm with the searched codes held and the supply 5% under the corner's | at least -4, at most 4 % | -1.373 | -1.8062 | ss_hot | met on the schematic |
+| term_gate_supply_high | TERM_G against 50 ohm with the searched codes held and the supply 5% over the corner's | at least -4, at most 4 % | 0.1809 | 1.4893 | ss_cold | met on the schematic |
+| term_drain_supply_low | TERM_D against 50 ohm with the searched codes held and the supply 5% under the corner's | at least -4, at most 4 % | 0.1704 | 0.76362 | ss_cold | met on the schematic |
+| term_drain_supply_high | TERM_D against 50 ohm with the searched codes held and the supply 5% over the corner's | at least -4, at most 4 % | -1.509 | -1.6356 | ss_cold | met on the schematic |
+| term_gate_code_off_rails | TERM_G's searched code, at least 4 codes from either rail, so that a rail can mean a failed trim | at least 4, at most 59 | 36 | 41 | ss_hot | met on the schematic |
+| term_drain_code_off_rails | TERM_D's searched code, at least 4 codes from either rail, so that a rail can mean a failed trim | at least 4, at most 59 | 27 | 11 | ss_hot | met on the schematic |
+| bound_gain_2g | S21 at 2 GHz with every cell finger at pre_layout = 1, at the searched codes | at least 7 dB | 9.398 | 8.8824 | ss_hot | met on the schematic |
+| bound_bandwidth | 3-dB bandwidth with every cell finger at pre_layout = 1, at the searched codes | at least 7 GHz | 9.846 | 9.6084 | ff_cold | met on the schematic |
+| bound_input_match | worst S11 from 0.1 to 6 GHz with every cell finger at pre_layout = 1, at the searched codes | at most -10 dB | -15.54 | -15.307 | ff_cold | met on the schematic |
+| bound_ripple | gain ripple from 0.1 to 6 GHz with every cell finger at pre_layout = 1, at the searched codes | at most 0.75 dB | 0.4599 | 0.52699 | ss_cold | met on the schematic |
+| lower_bound_gain_2g | S21 at 2 GHz with the cells as extracted and no gate load estimate, at the searched codes | at least 7 dB | 10.06 | 9.5032 | ss_hot | met on the schematic |
+| lower_bound_bandwidth | 3-dB bandwidth with the cells as extracted and no gate load estimate, at the searched codes | at least 7 GHz | 11.76 | 11.508 | ss_hot | met on the schematic |
+| lower_bound_input_match | worst S11 from 0.1 to 6 GHz with the cells as extracted and no gate load estimate | at most -10 dB | -13.95 | -13.205 | ss_hot | met on the schematic |
+| lower_bound_ripple | gain ripple from 0.1 to 6 GHz with the cells as extracted and no gate load estimate | at most 0.75 dB | 0.6631 | 0.66305 | tt | met on the schematic |
+| gain_step_ripple | gain ripple from 0.1 to 6 GHz at the 6-dB point, at the searched codes | at most 0.75 dB | 0.1878 | 0.20789 | ss_hot | met on the schematic |
+| gain_step_input_match | worst S11 from 0.1 to 6 GHz at the 6-dB point, at the searched codes | at most -10 dB | -15.54 | -15.317 | ff_cold | met on the schematic |
+| gain_step_output_match | worst S22 from 0.1 to 6 GHz at the 6-dB point, at the searched codes | at most -10 dB | -13.64 | -12.861 | ff_cold | met on the schematic |
+| gain_step_monotonic | largest change of S21 at 2 GHz from one VCAS sweep point to the next lower, from VDD down to the 6-dB point | at most 0 dB | -0.6378 | -0.4746 | ff_cold | met on the schematic |
+| gain_step_term_gate | TERM_G against 50 ohm at the code that a search by operating points finds with VCAS at the 6-dB point | at least -4, at most 4 % | -0.5486 | -0.97694 | ss_cold | met on the schematic |
+| gain_step_term_drain | TERM_D against 50 ohm at the code that a search by operating points finds with VCAS at the 6-dB point | at least -4, at most 4 % | -1.511 | -1.511 | tt | met on the schematic |
 
 The drawn leaves alone (signoff/zandla_core.toml, extracted):
 
@@ -78,34 +95,35 @@ The drawn leaves alone (signoff/zandla_core.toml, extracted):
 |---|---|---|---|---|---|---|
 | cell_gm | one gain cell's transconductance at 2 GHz and 3.5 mA | at least 38 mS | 40.66 | 38.406 | ss_hot | met |
 | cell_input_resistance | one gain cell's input resistance at 5 GHz: at least its drawn gate (2.33 ohm), at most 3 ohm over the cell as drawn, which keeps NF at 3 GHz at 4.5 dB at ss_hot | at least 2.33, at most 9.5 ohm | 6.181 | 6.6121 | ss_hot | met |
-| gate_span_low | TERM_G's conductance at gate code 0, 3% under 20 mS or more | at most 19.4 mS | 17.27 | 19.232 | ff_cold | met |
-| gate_span_high | TERM_G's conductance at gate code 63, 10% over 20 mS or more | at least 22 mS | 98.69 | 46.523 | ss_hot | met |
-| drain_span_low | TERM_D's conductance at drain code 63 (PMOS off), 3% under 20 mS or more | at most 19.4 mS | 17.27 | 19.23 | ff_cold | met |
-| drain_span_high | TERM_D's conductance at drain code 0 (PMOS fully on), 10% over 20 mS or more | at least 22 mS | 31.27 | 24.622 | ss_hot | met |
+| gate_span_low | TERM_G's conductance at gate code 0, 3% under 20 mS or more | at most 19.4 mS | 15.82 | 17.472 | ff_cold | met |
+| gate_span_high | TERM_G's conductance at gate code 63, 10% over 20 mS or more | at least 22 mS | 25.01 | 22.631 | ss_cold | met |
+| drain_span_low | TERM_D's conductance at drain code 63 (PMOS off), 3% under 20 mS or more | at most 19.4 mS | 16.45 | 18.202 | ff_cold | met |
+| drain_span_high | TERM_D's conductance at drain code 0 (PMOS fully on), 10% over 20 mS or more | at least 22 mS | 24 | 23.195 | ss_hot | met |
 
 | leaf | area | wiring capacitance |
 |---|---|---|
 | da_cell | 3072 um2 | 119 fF |
-| term_gate | 4499 um2 | 320 fF |
-| term_drain | 4222 um2 | 258 fF |
+| term_gate | 4222 um2 | 291 fF |
+| term_drain | 4222 um2 | 260 fF |
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| bias | 6 | 35 to 50 |
-| bound | 4 | 44 to 66 |
-| logic | 1 | 1 to 1 |
-| model | 4 | 113 to 179 |
-| rf | 14 | 362 to 746 |
-| search | 34 | 43 to 80 |
-| startup | 4 | 640 to 711 |
-| trim | 4 | 181 to 220 |
+| bias | 16 | 64 to 107 |
+| bound | 4 | 52 to 62 |
+| gain | 4 | 66 to 76 |
+| logic | 1 | 21 to 21 |
+| model | 4 | 127 to 159 |
+| rf | 14 | 371 to 476 |
+| search | 34 | 40 to 81 |
+| startup | 4 | 553 to 641 |
+| trim | 4 | 137 to 149 |
 <!-- end of results -->
 
-Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, with the gain cells on the kit's RF model and their load estimates, and every other block from its schematic. signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. IIP3 and model agreement come from the behavioural model fitted at each corner (doc/model.md), and the logic and flow rows from TERM_CAL's cocotb bench and its OpenROAD flow. Both stretch rows, S22 and the 10 GHz band, are met. The rows after bandwidth_stretch are the project's own: each termination's error after the trim and after a search by operating points, VGB during start-up, the mirror and VGBS, the settling and decisions of the comparator and DACs, and the S-parameters at both bounds of the cells' gate capacitance (bound bench: every finger at pre_layout = 1, which holds the kit's whole overlap besides Magic's coupling, and the extraction with no load estimate). The gain cell's rows on the drawn leaf alone are its transconductance and its input resistance at 5 GHz, which holds the gate resistance between the drawn figure and 3 ohm over it.
+Every figure in the first table comes from the whole IP with the three drawn leaves (the gain cell and both terminations) taken from their extraction, capacitance only, with the gain cells on the kit's RF model and their load estimates, and every other block from its schematic. signoff labels such rows "on the schematic" because the blocks that are not drawn stay schematic. IIP3 and model agreement come from the behavioural model fitted at each corner (doc/model.md), and the logic and flow rows from TERM_CAL's cocotb bench and its OpenROAD flow. Both stretch rows, S22 and the 10 GHz band, are met. The rows after bandwidth_stretch are the project's own: each termination's error after the trim, after a search by operating points and with the supply moved 5% after it, the failure flag, VGB and VGBS during start-up, the mirror, VGBS and its loop at the crossings of supply and temperature, the settling and decisions of the comparator and DACs, the S-parameters at both bounds of the cells' gate capacitance (bound bench: every finger at pre_layout = 1, which holds the kit's whole overlap besides Magic's coupling, and the extraction with no load estimate), and the 6-dB gain step. The gain cell's rows on the drawn leaf alone are its transconductance and its input resistance at 5 GHz, which holds the gate resistance between the drawn figure and 3 ohm over it.
 
-In that run signoff/zandla.toml ended SIGNOFF PASS with its four planted faults caught, and signoff/zandla_core.toml ended SIGNOFF OPEN on term_gate's LVS alone, with its two planted faults caught: signoff stops at term_gate's isolbox, and `make lvs-term-gate` runs the kit's KLayout deck on it instead (signoff/pending). The n-well of term_gate's isolbox is taken from Magic's extraction, and the step that writes term_gate's netlist stops on a floating n-well (planted fault nwell_ring_open).
+In that run both configurations ended SIGNOFF PASS with nothing in signoff/pending. signoff/zandla.toml caught its five planted faults, and signoff/zandla_core.toml passed DRC, LVS and extraction on all three leaves and caught its two planted layout faults (an open replica resistor, and TERM_G's n-well tap without its Via1).
 
-That `.ci/run` took 34 minutes 1 second of wall time on 8 cores, from 07:28 to 08:02 UTC: 28 minutes (1661 s) for zandla's rows, 5 minutes (309 s) for its faults, and about 70 seconds for set-up, make test and zandla_core together. The benches took 12,628 CPU seconds (the table above; the flow prints no CPU time). An earlier clean-clone run of commit c463a59, whose benches differ only in how rf reads IREF's current, took 33 minutes 15 seconds and gave the same figures but for the last digits of three trim-transient figures (DONE's time at two corners, VGB at the first decision at tt). The rf runs, each a trim transient of the whole IP from a supply ramp, take half of it. The trim transients in rf run with the gain cells off the RF model, which costs a transient a third more CPU and moves no code: the startup bench trims on the RF model, and tools/datasheet.py compares its codes with rf's at every corner (doc/datasheet.md). Every small-signal, noise and tone figure is on the RF model.
+That `.ci/run` took 42 minutes 13 seconds of wall time on 8 cores, from 03:28 to 04:11 UTC: 30 minutes (1788 s) for zandla's rows, 11 minutes (658 s) for its faults, and about 90 seconds for set-up, make test and zandla_core together. The benches took 12,736 CPU seconds (the table above; the flow prints no CPU time). The rf runs, each a trim transient of the whole IP from a supply ramp, take 44% of it. The trim transients in rf run with the gain cells off the RF model, which costs a transient a third more CPU and moves no code: the startup bench trims on the RF model, and tools/datasheet.py compares its codes with rf's at every corner (doc/datasheet.md). Every small-signal, noise and tone figure is on the RF model.
 
 With the gain cell's wiring resistance extracted (`make rc-da-cell` on commit ddaa9ca, tt, outside CI) the whole IP gives 9.42 dB at 2 GHz, a 10.61 GHz band and 0.17 dB of ripple, and 0.59 dB of ripple at the upper bound of the gate capacitance (doc/design_review.rst).
 
@@ -117,14 +135,14 @@ The datasheet (doc/datasheet.md) gives the figures a designer needs to place zan
 |---|---|---|
 | rfin | in | RF input, at VGB (0.50 to 0.62 V): AC-couple it with 1 nF or more |
 | rfout | out | RF output, about 115 mV under VDD (0.97 to 1.21 V): AC-couple it with 68 pF, which rolls the gain off below the band |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V, an RF ground at the block (the benches feed it from 0.1 ohm) |
 | vcas | in | cascode gate, the gain control; at VDD for full gain, through about 1 kohm |
 | iref | in | 100 uA reference current into the pin |
 | vgb | out | gate bias, for observation and for the trim references |
-| refg | in | gate trim reference, VGB + 12.5 mV (no current) |
+| refg | in | gate trim reference, VGB + 12.5 mV from 10 ohm or less (no DC current) |
 | rg | in | gate replica: 126 uA forced into it |
 | rr | in | gate replica return, held at VGB - 12.5 mV |
-| refd | in | drain trim reference, VDD - 35 mV (no current) |
+| refd | in | drain trim reference, VDD - 35 mV from 10 ohm or less (no DC current) |
 | rd | in | drain replica: 250 uA drawn out of it |
 | rt | in | drain replica return, held at VDD + 15 mV |
 | clk | in | 50 MHz trim clock |

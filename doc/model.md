@@ -74,6 +74,6 @@ The model's band edge is 0.12 to 0.27 GHz below the transistors'. The two S21 cu
 | IIP3 at 2 GHz, tt, upper product (dBm) | 1.52 | 1.81 | 1.42 |
 | product slope (dB/dB) | 2.93 | 2.92 | 2.99 |
 
-The transistor figures are from `make iip3-record` on commit c463a59 (2026-12-24), which took 1070 CPU seconds, at the codes that the search finds at tt (21 and 25). The lower product is the worse one on both, and like for like (the record's reading) the model is 0.19 dB under the transistors on it and 0.29 dB over them on the upper one. The model figures are from the model bench at tt above. After only 30 ns the choke and the DC blocks have not settled, and on the model that reads the lower product 0.2 dB low and the upper one 0.4 dB high. Moving the transistors' figure by the model's difference puts their settled lower-product intercept near +0.6 dBm, which has not been simulated.
+The transistor figures are from `make iip3-record` on commit c463a59 (2026-12-24), with the earlier NMOS gate termination, which took 1070 CPU seconds, at the codes that the search found then at tt (21 and 25). The lower product is the worse one on both, and like for like (the record's reading) the model is 0.19 dB under the transistors on it and 0.29 dB over them on the upper one. The model figures are from the model bench at tt above. After only 30 ns the choke and the DC blocks have not settled, and on the model that reads the lower product 0.2 dB low and the upper one 0.4 dB high. Moving the transistors' figure by the model's difference puts their settled lower-product intercept near +0.6 dBm, which has not been simulated.
 
 Most of the intercept is set by second-order interaction rather than by the cubic terms. The square term of TERM_G puts difference- and sum-frequency voltages on the gate line, and the cells' square term mixes them back onto the tones. At tt the model gives +3.90 dBm with the terminations linear, +3.44 dBm without the cells' square term, +3.13 dBm without the terminations' square terms, +3.73 dBm with the cells' cubic term alone, and +0.45 dBm with all of them. With VGB held as an ideal ground (its decoupling set to 1 F) it reads +0.38 dBm, so at 40 MHz VGB's impedance moves the intercept by 0.07 dB. These come from the model bench's settled tone deck, at the bench's own levels, rerun with those parameters at zero on the fit of the tt model bench in the CI run of commit c463a59, whose fit is the same as that of 927fe9c. On the kit's plain MOS model (commit b5acf63) the single cell followed its DC cubic at 2 GHz: with a 25 ohm source and its drain held, its products came within 0.4 dB of those that the DC fit predicts (one extracted da_cell at tt, two tones of 10 mV at the gate).
