@@ -13,40 +13,39 @@ Vs2 s2 0 0
 Vinj vgr vgb dc 0 ac 1
 Vinjs vgbs_sense vgbs dc 0 ac 0
 
-* the analog part as zandla_analog builds it, both DACs at code 32, the comparator idle
-Xgl rfin g1 g2 g3 gend gate_line
-Xdl dend dl1 dl2 dl3 rfout 0 drain_line
-Xch vdd dend choke
-Vd1 d1 dl1 0
-Vd2 d2 dl2 0
-Vd3 d3 dl3 0
-Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd 0 da_core
-Xbias iref vgb vgr vgbs vgbs_sense dsink vdd 0 bias
-Xdec vgb vdd 0 decap
+* the analog part, both DACs at code 32, the comparator idle
 Vmsb msb 0 {vdd}
-Xdacs 0 0 0 0 0 msb 0 0 0 0 0 msb ctlg ctld vgbs dsink vdd 0 trim_dacs
-Xmux rg refg rd refd 0 0 cmp_p cmp_n vdd 0 cal_mux
-Xcmp cmp_p cmp_n 0 0 cmp cmp_b vdd 0 cmp_sa
+Xan rfin rfout vdd 0 vcas iref vgb refg refd rg rr rt rd
++ 0 0 0 0 cmp
++ 0 0 0 0 0 msb
++ 0 0 0 0 0 msb
++ vgr vgbs vgbs_sense zandla_analog
 
 .control
 set num_threads=1
-save v(vdd) v(vgb) v(vgr) v(vgbs) v(vgbs_sense) v(g1) v(iref) v(xbias.ar) i(Vd1) i(Vd2) i(Vd3)
+save v(vdd) v(vgb) v(vgr) v(vgbs) v(vgbs_sense) v(xan.xamp.g1) v(iref) v(xan.xamp.xbias.ar)
+save i(l.xan.xamp.xdl.x1.l1) i(l.xan.xamp.xdl.x2.l1) i(l.xan.xamp.xdl.x3.l1) i(l.xan.xamp.xdl.x4.l1)
 tran 1n 1u
-meas tran i1 find i(Vd1) at=1u
-meas tran i2 find i(Vd2) at=1u
-meas tran i3 find i(Vd3) at=1u
-let e1 = abs(-i1/3.5m-1)
-let e2 = abs(-i2/3.5m-1)
-let e3 = abs(-i3/3.5m-1)
+
+* each cell's current, the drain line's current on either side of its tap
+let cell1 = i(l.xan.xamp.xdl.x1.l1) - i(l.xan.xamp.xdl.x2.l1)
+let cell2 = i(l.xan.xamp.xdl.x2.l1) - i(l.xan.xamp.xdl.x3.l1)
+let cell3 = i(l.xan.xamp.xdl.x3.l1) - i(l.xan.xamp.xdl.x4.l1)
+meas tran i1 find cell1 at=1u
+meas tran i2 find cell2 at=1u
+meas tran i3 find cell3 at=1u
+let e1 = abs(i1/3.5m-1)
+let e2 = abs(i2/3.5m-1)
+let e3 = abs(i3/3.5m-1)
 let mirror_err_pct = 100*max(e1,max(e2,e3))
-let cell_ma = -1e3*(i1+i2+i3)/3
+let cell_ma = 1e3*(i1+i2+i3)/3
 meas tran vgb find v(vgb) at=1u
 meas tran vgbs find v(vgbs) at=1u
 meas tran vx find v(iref) at=1u
 let vgbs_mv = 1e3*(vgbs-vgb)
 let iref_room_mv = 1e3*(v(vdd)[0]-vx)
 let iref_node_v = vx
-meas tran va find v(xbias.ar) at=1u
+meas tran va find v(xan.xamp.xbias.ar) at=1u
 let cas_vds_mv = 1e3*(vx-va)
 print mirror_err_pct cell_ma vgbs_mv iref_room_mv iref_node_v cas_vds_mv
 
@@ -56,9 +55,9 @@ ac dec 40 1k 10g
 * gm/ID of the input device, from one cell's own gate and drain at 10 kHz. It needs
 * no device name, so it also runs on extracted cells. The reference's cascode runs at
 * the cells' current density, and 2/(gm/ID) stands in for its saturation voltage.
-let gm1 = abs(i(Vd1))/abs(v(g1))
+let gm1 = abs(i(l.xan.xamp.xdl.x1.l1) - i(l.xan.xamp.xdl.x2.l1))/abs(v(xan.xamp.g1))
 meas ac gm find gm1 at=10k
-let gm_id = gm/(-tran1.i1)
+let gm_id = gm/tran1.i1
 let cas_margin_mv = tran1.cas_vds_mv - 2e3/gm_id
 print gm_id cas_margin_mv
 

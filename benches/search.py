@@ -25,7 +25,7 @@ def circuit(env, ctlg, ctld):
 Vdd vdd_s 0 {{vdd}}
 Vs1 s1 0 dc 0 ac 1
 Vs2 s2 0 0
-Xamp rfin rfout vdd 0 vcas iref vgb vgbs dsink {ctlg} {ctld} rg rr rt rd zandla_amp
+Xamp rfin rfout vdd 0 vcas iref vgb vgbs dsink {ctlg} {ctld} rg rr rt rd vgb vgbs zandla_amp
 Xdacs {grounded_codes} dac_g dac_d vgbs dsink vdd 0 trim_dacs
 """
 
@@ -62,7 +62,7 @@ def held_deck(env, codes, vdd, name):
 Vdd vdd_s 0 {vdd:.4f}
 Vs1 s1 0 dc 0 ac 1
 Vs2 s2 0 0
-Xamp rfin rfout vdd 0 vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd zandla_amp
+Xamp rfin rfout vdd 0 vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd vgb vgbs zandla_amp
 Xdacs {bits} ctlg ctld vgbs dsink vdd 0 trim_dacs
 
 .control

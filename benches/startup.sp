@@ -34,7 +34,7 @@ Xdec2 vgb2 vdd2 0 decap
 
 .control
 set num_threads=1
-save v(done) v(xdut.cmp_en) v(vgb) v(vgb2) v(xdut.xan.vgbs) v(p2) i(Vdd) v(vdd)
+save v(done) v(xdut.cmp_en) v(vgb) v(vgb2) v(xdut.vgbs) v(p2) i(Vdd) v(vdd)
 save v(xdut.code_g0) v(xdut.code_g1) v(xdut.code_g2) v(xdut.code_g3) v(xdut.code_g4) v(xdut.code_g5) v(xdut.code_d0) v(xdut.code_d1) v(xdut.code_d2) v(xdut.code_d3) v(xdut.code_d4) v(xdut.code_d5)
 tran 1n 3.86u 0 5n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
@@ -44,8 +44,8 @@ let t_decide = t_first + 25n
 meas tran vgb_first find v(vgb) at=$&t_decide
 meas tran vgb_final find v(vgb) at=3.75u
 meas tran vgb_alone find v(vgb2) at=3.75u
-meas tran vgbs_final find v(xdut.xan.vgbs) at=3.75u
-let vgbs_dev = abs(v(xdut.xan.vgbs) - vgbs_final)
+meas tran vgbs_final find v(xdut.vgbs) at=3.75u
+let vgbs_dev = abs(v(xdut.vgbs) - vgbs_final)
 meas tran vgbs_dev_max max vgbs_dev from=$&t_decide to=$&t_done
 meas tran idd avg i(Vdd) from=3.7u to=3.8u
 meas tran vdd_avg avg v(vdd) from=3.7u to=3.8u

@@ -4,13 +4,15 @@
 .include da_core.spice
 
 
-* Amplifier: lines, choke, drawn core, bias and decoupling, with the trim DAC outputs as pins
-.subckt zandla_amp rfin rfout vdd vss vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd
+* Amplifier: lines, choke, drawn core, bias and decoupling, with the trim DAC outputs as pins.
+* vgr and vgbs_sense are the bias loops' feedback inputs, tied to vgb and vgbs above; the bias
+* bench drives them to open each loop under the whole IP's load.
+.subckt zandla_amp rfin rfout vdd vss vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd vgr vgbs_sense
 Xgl rfin g1 g2 g3 gend gate_line
 Xdl dend d1 d2 d3 rfout vss drain_line
 Xch vdd dend choke
 Xcore g1 g2 g3 gend d1 d2 d3 dend vcas vgb ctlg ctld rg rr rt rd vdd vss da_core
-Xbias iref vgb vgb vgbs vgbs dsink vdd vss bias
+Xbias iref vgb vgr vgbs vgbs_sense dsink vdd vss bias
 Xdec vgb vdd vss decap
 .ends zandla_amp
 
@@ -38,7 +40,8 @@ Xdacd code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctld dacd_hi dsink vdd vss
 + clk cmp_en sel swap cmp
 + code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
 + code_d0 code_d1 code_d2 code_d3 code_d4 code_d5
-Xamp rfin rfout vdd vss vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd zandla_amp
++ vgr vgbs vgbs_sense
+Xamp rfin rfout vdd vss vcas iref vgb vgbs dsink ctlg ctld rg rr rt rd vgr vgbs_sense zandla_amp
 Xdacs code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
 + code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 ctlg ctld vgbs dsink vdd vss trim_dacs
 
@@ -52,7 +55,8 @@ Xcmp cmp_p cmp_n clk cmp_en cmp cmp_b vdd vss cmp_sa
 Xan rfin rfout vdd vss vcas iref vgb refg refd rg rr rt rd
 + clk cmp_en sel swap cmp
 + code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
-+ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 zandla_analog
++ code_d0 code_d1 code_d2 code_d3 code_d4 code_d5
++ vgb vgbs vgbs zandla_analog
 Xcal clk rst_n cmp code_g0 code_g1 code_g2 code_g3 code_g4 code_g5
 + code_d0 code_d1 code_d2 code_d3 code_d4 code_d5 sel swap cmp_en done fail vdd vss term_cal_digital
 .ends zandla
